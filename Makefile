@@ -1,0 +1,67 @@
+# kunslicer build targets
+
+BUILD      := build
+RTL_BUILD  := $(BUILD)/rtl
+
+NGSPICE    := ngspice
+VERILATOR  := verilator
+
+CAL_RTL    := rtl/kunslicer_cal.sv
+COSIM_TOP  := rtl/kunslicer_cal_cosim.v
+COSIM_LIB  := $(RTL_BUILD)/kunslicer_cal_cosim.so
+CAL_TB     := tb/kunslicer_cal_tb.sv
+CAL_TB_DIR := $(RTL_BUILD)/tb
+CAL_TB_BIN := $(CAL_TB_DIR)/Vkunslicer_cal_tb
+
+.PHONY: all cosim lint-rtl test-rtl clean-rtl test test-py system stimulus
+
+all: cosim
+
+# d_cosim library
+# vlnggen works in the current directory and names the library after the first .v file.
+# It exits 0 even when Verilator fails, so the library itself is checked afterwards.
+cosim: $(COSIM_LIB)
+
+$(COSIM_LIB): $(COSIM_TOP) $(CAL_RTL)
+	rm -rf $(RTL_BUILD)/kunslicer_cal_cosim_obj_dir $@
+	mkdir -p $(RTL_BUILD)
+	cd $(RTL_BUILD) && $(NGSPICE) vlnggen -- --top-module kunslicer_cal_cosim $(abspath $(COSIM_TOP) $(CAL_RTL))
+	test -f $@
+
+# Calibration logic checks
+lint-rtl:
+	$(VERILATOR) --lint-only -Wall --top-module kunslicer_cal_cosim $(COSIM_TOP) $(CAL_RTL)
+
+$(CAL_TB_BIN): $(CAL_RTL) $(CAL_TB)
+	rm -rf $(CAL_TB_DIR)
+	mkdir -p $(CAL_TB_DIR)
+	$(VERILATOR) --binary --timing --timescale 1ns/1ps --top-module kunslicer_cal_tb \
+		-Mdir $(CAL_TB_DIR) $(CAL_RTL) $(CAL_TB)
+
+test-rtl: lint-rtl $(CAL_TB_BIN)
+	$(CAL_TB_BIN) +verilator+quiet
+
+clean-rtl:
+	rm -rf $(RTL_BUILD)
+
+# Benches and tests
+PYTHON     := $(BUILD)/venv/bin/python
+SIGNOFF    := signoff
+CONFIG     := signoff/kunslicer.toml
+JOBS       := $(shell nproc)
+
+stimulus:
+	python3 bench/stimulus.py
+
+$(PYTHON):
+	python3 -m venv $(BUILD)/venv
+	$(BUILD)/venv/bin/pip install --quiet --disable-pip-version-check pytest
+
+test-py: $(PYTHON)
+	$(PYTHON) -m pytest -q tests
+
+test: test-py test-rtl
+
+# The main job: calibration and PRBS-7 at the typical corner
+system: cosim
+	$(SIGNOFF) sim $(CONFIG) system --corner typ -j $(JOBS)

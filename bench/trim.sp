@@ -1,0 +1,78 @@
+kunslicer trim reach, step and untrimmed offset by bisection of the trip point
+.include netlist/kunslicer.spice
+.include bench/harness.inc
+.options method=gear reltol=1e-4
+
+* code as a number, split into bits at vdd levels; search low
+vcode code 0 dc 0
+btrim0 trim0 0 v = v(vdd) * (floor(v(code) / 1 + 1e-6) - 2 * floor(v(code) / 2 + 1e-6))
+btrim1 trim1 0 v = v(vdd) * (floor(v(code) / 2 + 1e-6) - 2 * floor(v(code) / 4 + 1e-6))
+btrim2 trim2 0 v = v(vdd) * (floor(v(code) / 4 + 1e-6) - 2 * floor(v(code) / 8 + 1e-6))
+btrim3 trim3 0 v = v(vdd) * (floor(v(code) / 8 + 1e-6) - 2 * floor(v(code) / 16 + 1e-6))
+btrim4 trim4 0 v = v(vdd) * (floor(v(code) / 16 + 1e-6) - 2 * floor(v(code) / 32 + 1e-6))
+btrim5 trim5 0 v = v(vdd) * (floor(v(code) / 32 + 1e-6) - 2 * floor(v(code) / 64 + 1e-6))
+vsearch search 0 0
+
+* differential input in volts
+vinput input 0 dc 0
+bsrcp srcp 0 v = {vcm} + 0.5 * v(input)
+bsrcn srcn 0 v = {vcm} - 0.5 * v(input)
+
+* one decision: clock rises at 0.2 ns, the latch outputs are read at 0.75 ns
+vclk clk_src 0 pulse(0 {vdd} 0.2n 30p 30p 0.6n 2n)
+
+.control
+save xdut.latp_n xdut.latn_n
+
+* trip point of each code, 14 halvings of +-80 mV
+* code 31 is measured again at the end: the sample must not change across the runs
+set pass = 0
+foreach code 0 31 32 63 31
+  alter vcode dc = $code
+  set low = -0.08
+  set high = 0.08
+  let halvings = 0
+  repeat 14
+    let middle = ($low + $high) / 2
+    set middle = "$&middle"
+    alter vinput dc = $middle
+    tran 5p 0.8n
+    meas tran low_side find v(xdut.latp_n) at=0.75n
+    meas tran high_side find v(xdut.latn_n) at=0.75n
+    if high_side > low_side
+      set high = "$middle"
+    else
+      set low = "$middle"
+    end
+    destroy all
+  end
+  let trip = ($low + $high) / 2 * 1e3
+  let pass = $pass + 1
+  set pass = "$&pass"
+  set trip_$pass = "$&trip"
+end
+
+let trip0 = $trip_1
+let trip31 = $trip_2
+let trip32 = $trip_3
+let trip63 = $trip_4
+let again31 = $trip_5
+let offset_mv = (trip31 + trip32) / 2
+let reach = vector(2)
+let reach[0] = trip63 - offset_mv
+let reach[1] = offset_mv - trip0
+let range_mv = vecmin(reach)
+let offset_share = offset_mv / range_mv
+let step_mv = (trip63 - trip0) / 63
+let carry_step_mv = trip32 - trip31
+let repeat_mv = abs(again31 - trip31)
+echo "trip0_mv = $&trip0"
+echo "trip63_mv = $&trip63"
+echo "offset_mv = $&offset_mv"
+echo "range_mv = $&range_mv"
+echo "offset_share = $&offset_share"
+echo "step_mv = $&step_mv"
+echo "carry_step_mv = $&carry_step_mv"
+echo "repeat_mv = $&repeat_mv"
+.endc
+.end

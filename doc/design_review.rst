@@ -1,0 +1,73 @@
+Design review
+=============
+
+The plan was reviewed before any design work, and a second reading of the plan and the
+specification followed. Each finding is listed with its failing case, its severity, what we did
+about it and the test or run that covers it. A run named as later work is on the pending list
+(signoff/pending) until it exists.
+
+First round
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - Keeping a bit whenever q = 1 ends on the largest code whose trip point is below zero, so
+       the residual is one-sided and up to a whole step (1.17 mV at slow_hot), leaving 0.2 mV for
+       DNL against 1.5 mV.
+     - blocks residual_offset
+     - Half-unit source in the DAC, steered into outn by search during calibration and into
+       outp afterwards, so the final trip point lies within half a step of zero.
+     - system bench (residual_offset, every corner and seed). The logic's own bench on the model
+       is later work.
+   * - DR2
+     - 100 uA a side at gm/ID 12.5 needs 11 to 13 um of input pair at L = 0.3 um, 38 to 46 fF
+       at fast_cold with wiring, against 40 fF.
+     - blocks cin
+     - Tail 140 uA, L = 0.3 um, W about 8 um, loads about 3.6 kohm.
+     - cin bench at every corner on the schematic. Extracted runs are later work.
+   * - DR3
+     - A gain of about 3, not 4, puts the untrimmed sigma near 5.2 mV; with a 22 mV reach and
+       12 fixed seeds trim_sigmas fails at fast_cold about one time in three.
+     - blocks trim_sigmas
+     - One consistent set of gm, load and gain, and a reach of at least 28 mV at fast_cold.
+     - trim bench, 12 samples at every corner (trim_range, trim_sigmas, offset_sigma).
+   * - DR4
+     - A decision reaches the logic two edges after its comparison. With one discarded decision
+       the first counted vote still carries the old code and always says keep.
+     - wrong LSBs with noise
+     - Two discarded decisions a bit, 8 cycles a bit, 56 in all.
+     - vote-window test of the RTL in CI (tb/kunslicer_cal_tb.sv). cal_bench on the model is later
+       work.
+   * - DR5
+     - In a cross-coupled NAND2 SR latch q falls only after qb rises, about 165 ps at slow_hot
+       against an 80 ps budget.
+     - costs the delay margin
+     - Symmetric SR latch with direct drive of each output and small keepers.
+     - delay bench, worse of q rising and falling, every corner.
+   * - DR6
+     - The latch's common-mode kick reaches the cascode gate node and, through the pair's Cgd,
+       the input pins: 2 to 3 mV against 3 mV at fast_cold.
+     - blocks kickback
+     - About 0.5 pF of cap_cmim on the cascode gate node and on nbias.
+     - kickback bench at every corner on the schematic. Extracted runs are later work.
+   * - DR7
+     - A PMOS mirror feeding the cascode replica leaves saturation at slow_hot, 1.08 V,
+       vcm 0.75 V, and the pair drops into triode.
+     - gain loss at slow_hot
+     - The replica is fed from vdd through an rppd.
+     - The make target that prints VDS against VDSAT at the corners and crossings is later work.
+       The block's own operating-point runs are in the failure and design notes.
+   * - DR8
+     - The run-time estimate covered one of three configurations, 33 to 40 minutes serial.
+     - CI time
+     - The flow's rows come first, and .ci/run starts the analog configurations alongside the
+       models configuration.
+     - The CI log's wall time, in the README. The analog configurations come with the layout.
