@@ -24,7 +24,7 @@ aout [done_d squelch_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d]
 
 .control
 save decision done q clk trim0 trim1 trim2 trim3 trim4 trim5
-tran 5p 499n
+tran 20p 499n 0 20p
 set wr_singlescale
 set wr_vecnames
 wrdata system.dat v(decision) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)

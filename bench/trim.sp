@@ -3,14 +3,13 @@ kunslicer trim reach, step and untrimmed offset by bisection of the trip point
 .include bench/harness.inc
 .options method=gear reltol=1e-4
 
-* code as a number, split into bits at vdd levels; search low
-vcode code 0 dc 0
-btrim0 trim0 0 v = v(vdd) * (floor(v(code) / 1 + 1e-6) - 2 * floor(v(code) / 2 + 1e-6))
-btrim1 trim1 0 v = v(vdd) * (floor(v(code) / 2 + 1e-6) - 2 * floor(v(code) / 4 + 1e-6))
-btrim2 trim2 0 v = v(vdd) * (floor(v(code) / 4 + 1e-6) - 2 * floor(v(code) / 8 + 1e-6))
-btrim3 trim3 0 v = v(vdd) * (floor(v(code) / 8 + 1e-6) - 2 * floor(v(code) / 16 + 1e-6))
-btrim4 trim4 0 v = v(vdd) * (floor(v(code) / 16 + 1e-6) - 2 * floor(v(code) / 32 + 1e-6))
-btrim5 trim5 0 v = v(vdd) * (floor(v(code) / 32 + 1e-6) - 2 * floor(v(code) / 64 + 1e-6))
+* trim bits as vdd times 0 or 1, set for each code by alter on the gains below; search low
+etrim0 trim0 0 vdd 0 0
+etrim1 trim1 0 vdd 0 0
+etrim2 trim2 0 vdd 0 0
+etrim3 trim3 0 vdd 0 0
+etrim4 trim4 0 vdd 0 0
+etrim5 trim5 0 vdd 0 0
 vsearch search 0 0
 
 * differential input in volts
@@ -21,6 +20,12 @@ bsrcn srcn 0 v = {vcm} - 0.5 * v(input)
 * one decision: clock rises at 0.2 ns, the latch outputs are read at 0.75 ns
 vclk clk_src 0 pulse(0 {vdd} 0.2n 30p 30p 0.6n 2n)
 
+* The SR latch is bistable with the clock low, and the operating point found it balanced
+* half-way or not at all: 3 of 48 runs of the first whole sign-off run, and 3 more after a
+* nodeset, lost the operating point at code 32. Hold it at q = 0 for the operating point, as
+* after a 0 decision, and release it for the transient.
+.ic v(q)=0 v(qb)={vdd}
+
 .control
 save xdut.latp_n xdut.latn_n
 
@@ -28,7 +33,24 @@ save xdut.latp_n xdut.latn_n
 * code 31 is measured again at the end: the sample must not change across the runs
 set pass = 0
 foreach code 0 31 32 63 31
-  alter vcode dc = $code
+  let rest = $code
+  let bit = rest - 2 * floor(rest / 2)
+  alter etrim0 gain = $&bit
+  let rest = floor(rest / 2)
+  let bit = rest - 2 * floor(rest / 2)
+  alter etrim1 gain = $&bit
+  let rest = floor(rest / 2)
+  let bit = rest - 2 * floor(rest / 2)
+  alter etrim2 gain = $&bit
+  let rest = floor(rest / 2)
+  let bit = rest - 2 * floor(rest / 2)
+  alter etrim3 gain = $&bit
+  let rest = floor(rest / 2)
+  let bit = rest - 2 * floor(rest / 2)
+  alter etrim4 gain = $&bit
+  let rest = floor(rest / 2)
+  let bit = rest - 2 * floor(rest / 2)
+  alter etrim5 gain = $&bit
   set low = -0.08
   set high = 0.08
   let halvings = 0

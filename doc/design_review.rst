@@ -71,3 +71,43 @@ First round
      - The flow's rows come first, and .ci/run starts the analog configurations alongside the
        models configuration.
      - The CI log's wall time, in the README. The analog configurations come with the layout.
+
+Second round
+------------
+
+A second reading of the plan and the specification raised two more cases. Each was checked by a
+short run or by the measurement's tests before anything was changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Item
+     - Failing case
+     - Severity
+     - Finding and fix
+     - Covered by
+   * - R2.1
+     - The trim bench would redraw the kit's mismatch at every bisection step, if each step
+       re-read the deck, so the codes would be compared on different slicers and the offset
+       sigma would read low.
+     - would hide a trim_sigmas failure
+     - Does not hold here. bench/mismatch_hold.sp prints the preamplifier's output offset, then
+       again after ``reset``, then after ``alterparam`` and ``reset``. In
+       ``signoff sim signoff/kunslicer.toml mismatch_hold --corner typ --samples 3`` each sample
+       gave the same value three times (0.108, -11.771 and -5.202 mV): ngspice draws the
+       mismatch once a run, from signoff's seed. The trim bench changes the input and the code
+       with ``alter`` on their sources and never resets.
+     - The trim bench measures code 31 a second time at the end and prints repeat_mv, the
+       difference between the two trip points of one sample (0 at typ in the run named in the
+       README).
+   * - R2.2
+     - Residual offset read as the midpoint of the rising and falling staircase trip points
+       passes a slicer that trips at +2 mV after a 0 and at -2 mV after a 1, while a +1.8 mV
+       input after a 0 is decided wrong.
+     - hides a residual_offset failure
+     - residual_mv is the trip point of larger magnitude, with its sign; hysteresis_mv is printed
+       for information. The project's own rows trip_after_zero and trip_after_one hold each
+       staircase's trip point to 1.5 mV.
+     - tests/test_measure.py (a +2 and -2 mV pair gives a residual of 2 mV, in both orders);
+       system bench at every corner and seed.

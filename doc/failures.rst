@@ -1,0 +1,100 @@
+Design failures
+===============
+
+Each failure met while designing, with its cause and fix. The first four were seen in the
+first-cut block runs; the logs of those runs were not kept, so no figure is given for them. A
+figure that is given names the run that made it.
+
+Latch too slow to regenerate at 1.08 V
+--------------------------------------
+
+Cause: with the cross-coupled NMOS pair at the minimum length of 0.13 um, the latch outputs hung
+near threshold at the slow corners, where the pair regenerates with little overdrive.
+
+Fix: the cross-coupled NMOS (XM3, XM4 in kunslicer_latch) at L = 0.25 um. The kit's reverse
+short-channel effect gives them about twice the current of the 0.13 um device near threshold.
+
+SR latch started the wrong pull-down on the losing side
+-------------------------------------------------------
+
+Cause: both StrongARM outputs fall together before one of them turns back up. The losing
+output's common-mode dip (down to about 0.55 V at slow_hot) crossed the threshold of the local
+inverter in the SR latch, which briefly pulled the wrong output down.
+
+Fix: the local inverters in kunslicer_sr are sized for a threshold near mid-supply, below the
+loser's dip.
+
+Latch remembered its last decision
+----------------------------------
+
+Cause: with only the output nodes precharged, the internal nodes between the input pair and the
+cross-coupled NMOS kept the charge of the last decision, and the next decision leaned towards it.
+
+Fix: two more precharge PMOS (XM9, XM10) on those internal nodes. At the slow corners some memory
+is left; the system bench's hysteresis_mv reports it at every corner and seed, and the residual
+offset row takes the worse of the two staircase trip points, so a memory that moves either trip
+point beyond 1.5 mV fails.
+
+Trim DAC carry skewed by the steering switches
+----------------------------------------------
+
+Cause: with minimum steering switches on every bit, the switch drop grew with the bit current, so
+the sink nodes of the larger bits sat lower and their sources' output conductance changed the
+weights; the step across the 31 to 32 carry differed from the others.
+
+Fix: switch widths in kunslicer_trimdac follow the bit current, so every sink node sits at about
+the same voltage.
+
+System bench too slow for CI
+----------------------------
+
+Cause: ``tran 5p 499n`` without a maximum step lets ngspice cap the step at 5 ps, which made one
+system run take more than 6 minutes of CPU.
+
+Fix: ``tran 20p 499n 0 20p``. One run at typ then took about 3 minutes of CPU
+(``signoff sim signoff/kunslicer.toml system --corner typ --samples 2``, PRBS-7 without error on
+both samples).
+
+The decision did not follow the input at 2 GS/s
+-----------------------------------------------
+
+Seen in ``signoff sim signoff/kunslicer.toml delay2g --corner typ``: q stayed low, so the delay
+could not be measured. A copy of that run with the latch nodes saved showed the cause: the
+250 ps low phase left the latch outputs 20 to 30 mV apart, the loser of the last decision lower,
+and the next decision followed that memory against an input of the other sign (the preamplifier
+outputs 13 to 14 mV apart, reversing each cycle).
+
+Fix: an equalising PMOS (XM11 in kunslicer_latch) between the latch outputs, on during precharge.
+Wider cross-coupled devices or a wider clocked tail had not helped in the same copied run. After
+the fix the same command gave 229.6 ps at 2 GS/s and 228.0 ps at 1 GS/s (227.97 ps before), with
+kickback 0.62 mV and power 0.412 mW.
+
+Hysteresis of about 1 mV remains
+--------------------------------
+
+Not a row failure, but a loss of margin: the system bench reports trip points after a 0 and
+after a 1 that differ by -0.8 to -1.1 mV at fast_cold and by 1.0 to 1.4 mV at slow_cold (first
+whole ``signoff run``, before the equaliser). The equaliser did not change it in copied runs of
+the worst samples (-0.9 and 1.7 mV), so it is not precharge memory. The likely cause is the SR
+latch's gate load on the latch outputs, which depends on the state that it holds. Not fixed yet;
+the residual offset rows still pass, with 1.35 mV as the worst sample, at fast_cold.
+
+Trim bench lost operating points
+--------------------------------
+
+Seen in the first whole ``signoff run``: 3 of the 48 trim runs (typ sample 2, slow_cold sample
+2, fast_cold sample 6) stopped with "Transient op failed, timestep too small" after gmin and
+source stepping had failed, so trim_range and trim_sigmas had no value. Each of the 70 runs of a
+sample starts from a new operating point with the clock low, where the SR latch is bistable.
+
+A nodeset of q = 0 did not cure it: the second whole run lost 3 other samples, all at code 32.
+One operating point at code 32, copied from typ sample 1, showed two causes. With the trim bits
+made by behavioural sources of floor() of a code voltage, every stepping method failed; with
+linear sources the operating point converged, but with the SR latch balanced half-way
+(q = qb = 0.47 V), a state that it never holds in use.
+
+Fix: the trim bits are linear sources, vdd times a gain of 0 or 1 that the control loop sets by
+alter for each code, and an ``.ic`` holds q = 0 and qb = vdd for the operating point, as after a
+0 decision, and releases them for the transient.
+``signoff sim signoff/kunslicer.toml trim --corner typ --samples 2`` then ran with no failed
+stepping at all.
