@@ -70,7 +70,9 @@ First round
      - CI time
      - The flow's rows come first, and .ci/run starts the analog configurations alongside the
        models configuration.
-     - The CI log's wall time, in the README. The analog configurations come with the layout.
+     - The CI log's wall time, in the README: 14 min 43 s for the models configuration, the only
+       one so far. The flow is not built yet, and the analog configurations come with the
+       layout.
 
 Second round
 ------------
@@ -99,8 +101,8 @@ short run or by the measurement's tests before anything was changed.
        mismatch once a run, from signoff's seed. The trim bench changes the input and the code
        with ``alter`` on their sources and never resets.
      - The trim bench measures code 31 a second time at the end and prints repeat_mv, the
-       difference between the two trip points of one sample (0 at typ in the run named in the
-       README).
+       difference between the two trip points of one sample: 0 in all 48 trim runs of the CI
+       run named in the README.
    * - R2.2
      - Residual offset read as the midpoint of the rising and falling staircase trip points
        passes a slicer that trips at +2 mV after a 0 and at -2 mV after a 1, while a +1.8 mV

@@ -24,7 +24,34 @@ squelched.
 
 ## Results at the typical corner
 
-@RESULTS@
+All figures are from the schematic with estimated wire loads (no layout is extracted yet), from
+the CI run of `.ci/run` on a clean clone of commit b430fc3 on 2026-12-25 (14 min 43 s wall time
+on 8 cores; `signoff run` ended SIGNOFF OPEN). Rows with mismatch give the worst of the samples,
+or the sigma where the row takes a sigma. The last column is the worst of the four corners.
+
+| Row | Figure | Typical (schematic) | Limit | Worst corner (schematic) |
+|---|---|---|---|---|
+| function_typ, function | PRBS-7 bit errors after calibration, 6 samples | 0 | 0 | 0 at every corner |
+| residual_offset | residual offset after trim, larger of the two trip points, 6 samples | -0.75 to 0.85 mV | +-1.5 mV | 1.35 mV, fast_cold |
+| trip_after_zero (own) | trip point after a 0, 6 samples | -0.75 to 0.25 mV | +-1.5 mV | -1.35 mV, fast_cold |
+| trip_after_one (own) | trip point after a 1, 6 samples | -0.15 to 0.85 mV | +-1.5 mV | 1.35 mV, fast_cold |
+| trim_range | smaller one-sided reach, 12 samples | 28.96 mV | at least 15 mV | 23.54 mV, slow_cold |
+| trim_sigmas | sigma of offset over reach, 12 samples | 0.143 | at most 0.25 | 0.157, slow_cold |
+| offset_sigma | untrimmed offset sigma, 12 samples (reported) | 4.57 mV | none | 4.71 mV, fast_cold |
+| delay | clock edge to q, worse edge, 5 mV, 1 GS/s | 228 ps | 450 ps | 405.5 ps, slow_hot |
+| delay_2g (stretch) | the same at 2 GS/s | 229.6 ps | 250 ps | typical only |
+| kickback | peak at the input pins | 0.62 mV | 3 mV | 0.97 mV, fast_cold |
+| cin | input capacitance per side, 1 GHz | 28.5 fF | 40 fF | 29.5 fF, fast_cold |
+| power | at 1 GS/s | 0.412 mW | 1.5 mW | typical only |
+| noise (stretch) | input noise, estimate from .noise of the preamplifier | 0.537 mV rms | 0.8 mV rms | 0.585 mV rms, slow_hot |
+| model_delay | model against transistor delay | not measured: no model yet | 15% | pending |
+| flow_setup, flow_hold, flow_route | the logic's flow | not measured: no flow yet | | pending |
+| logic_bench, logic_reset | the logic's bench on the model, reset test | not measured: not built | | pending |
+
+Also printed by the benches, not rows: hysteresis (trip after a 0 minus trip after a 1) -0.6 to
+-0.5 mV at typ, 1.0 to 1.7 mV at slow_cold and -1.0 to -0.8 mV at fast_cold; trim step 0.92 to
+1.09 mV at typ; repeat_mv, the change of the code-31 trip point when it is measured again in the
+same sample, 0 in all 48 trim runs.
 
 ## Status
 
