@@ -3,7 +3,8 @@ kunslicer trim reach, step and untrimmed offset by bisection of the trip point
 .include bench/harness.inc
 .options method=gear reltol=1e-4
 
-* trim bits as vdd times 0 or 1, set for each code by alter on the gains below; search low
+* trim bits as vdd times 0 or 1, set for each code by alter on the gains below; search low.
+* Linear sources: bits made by floor() of a code voltage left some operating points unsolved.
 etrim0 trim0 0 vdd 0 0
 etrim1 trim1 0 vdd 0 0
 etrim2 trim2 0 vdd 0 0
@@ -20,10 +21,9 @@ bsrcn srcn 0 v = {vcm} - 0.5 * v(input)
 * one decision: clock rises at 0.2 ns, the latch outputs are read at 0.75 ns
 vclk clk_src 0 pulse(0 {vdd} 0.2n 30p 30p 0.6n 2n)
 
-* The SR latch is bistable with the clock low, and the operating point found it balanced
-* half-way or not at all: 3 of 48 runs of the first whole sign-off run, and 3 more after a
-* nodeset, lost the operating point at code 32. Hold it at q = 0 for the operating point, as
-* after a 0 decision, and release it for the transient.
+* With the clock low the SR latch is bistable, and the operating point may find it balanced
+* half-way (q = qb = 0.47 V at typ), a state that it never holds in use. Hold q = 0 for the
+* operating point, as after a 0 decision, and release it for the transient.
 .ic v(q)=0 v(qb)={vdd}
 
 .control
@@ -34,26 +34,13 @@ save xdut.latp_n xdut.latn_n
 set pass = 0
 foreach code 0 31 32 63 31
   let rest = $code
-  let bit = rest - 2 * floor(rest / 2)
-  alter etrim0 gain = $&bit
-  let rest = floor(rest / 2)
-  let bit = rest - 2 * floor(rest / 2)
-  alter etrim1 gain = $&bit
-  let rest = floor(rest / 2)
-  let bit = rest - 2 * floor(rest / 2)
-  alter etrim2 gain = $&bit
-  let rest = floor(rest / 2)
-  let bit = rest - 2 * floor(rest / 2)
-  alter etrim3 gain = $&bit
-  let rest = floor(rest / 2)
-  let bit = rest - 2 * floor(rest / 2)
-  alter etrim4 gain = $&bit
-  let rest = floor(rest / 2)
-  let bit = rest - 2 * floor(rest / 2)
-  alter etrim5 gain = $&bit
+  foreach bit_index 0 1 2 3 4 5
+    let bit = rest - 2 * floor(rest / 2)
+    alter etrim$bit_index gain = $&bit
+    let rest = floor(rest / 2)
+  end
   set low = -0.08
   set high = 0.08
-  let halvings = 0
   repeat 14
     let middle = ($low + $high) / 2
     set middle = "$&middle"

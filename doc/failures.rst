@@ -76,8 +76,10 @@ Not a row failure, but a loss of margin: the system bench reports trip points af
 after a 1 that differ by -0.8 to -1.1 mV at fast_cold and by 1.0 to 1.4 mV at slow_cold (first
 whole ``signoff run``, before the equaliser). The equaliser did not change it in copied runs of
 the worst samples (-0.9 and 1.7 mV), so it is not precharge memory. The likely cause is the SR
-latch's gate load on the latch outputs, which depends on the state that it holds. Not fixed yet;
-the residual offset rows still pass, with 1.35 mV as the worst sample, at fast_cold.
+latch's gate load on the latch outputs, which depends on the state that it holds; that is not
+shown yet. The CI run named in the README, with the equaliser, gave 1.0 to 1.7 mV at slow_cold
+and -1.0 to -0.8 mV at fast_cold. Not fixed; the residual offset rows still pass, with 1.35 mV
+as the worst sample, at fast_cold.
 
 Trim bench lost operating points
 --------------------------------
