@@ -70,7 +70,7 @@ First round
      - CI time
      - The flow's rows come first, and .ci/run starts the analog configurations alongside the
        models configuration.
-     - The CI log's wall time, in the README: 14 min 43 s for the models configuration, the only
+     - The CI log's wall time, in the README: 13 min 26 s for the models configuration, the only
        one so far. The flow is not built yet, and the analog configurations come with the
        layout.
 

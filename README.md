@@ -24,10 +24,13 @@ squelched.
 
 ## Results at the typical corner
 
-All figures are from the schematic with estimated wire loads (no layout is extracted yet), from
-the CI run of `.ci/run` on a clean clone of commit b430fc3 on 2026-12-25 (14 min 43 s wall time
-on 8 cores; `signoff run` ended SIGNOFF OPEN). Rows with mismatch give the worst of the samples,
-or the sigma where the row takes a sigma. The last column is the worst of the four corners.
+All figures are from the schematic with estimated wire loads; none is extracted, as no layout
+exists yet. They come from the CI run of `.ci/run` on a clean clone of commit bacad30 with an
+empty HOME, on 2026-12-25: 13 min 26 s wall time on 8 cores, `signoff run` ended SIGNOFF OPEN.
+That clone had no ../shared beside it, so its lock check was not applicable; an earlier CI run of
+b430fc3, with ../shared beside it, passed the lock check and gave the same figures. Rows with
+mismatch give the range of the samples, or the sigma where the row takes a sigma. The last
+column is the worst of the four corners.
 
 | Row | Figure | Typical (schematic) | Limit | Worst corner (schematic) |
 |---|---|---|---|---|
