@@ -13,9 +13,9 @@ CAL_TB     := tb/kunslicer_cal_tb.sv
 CAL_TB_DIR := $(RTL_BUILD)/tb
 CAL_TB_BIN := $(CAL_TB_DIR)/Vkunslicer_cal_tb
 
-.PHONY: all cosim lint-rtl test-rtl clean-rtl test test-py system stimulus
+.PHONY: all cosim lint-rtl test-rtl clean-rtl test test-py system stimulus layout layout-png rulecheck
 
-all: cosim
+all: cosim layout
 
 # d_cosim library
 # vlnggen works in the current directory and names the library after the first .v file.
@@ -55,7 +55,7 @@ stimulus:
 
 $(PYTHON):
 	python3 -m venv $(BUILD)/venv
-	$(BUILD)/venv/bin/pip install --quiet --disable-pip-version-check pytest
+	$(BUILD)/venv/bin/pip install --quiet --disable-pip-version-check pytest klayout
 
 test-py: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
@@ -65,3 +65,24 @@ test: test-py test-rtl
 # The main job: calibration and PRBS-7 at the typical corner
 system: cosim
 	$(SIGNOFF) sim $(CONFIG) system --corner typ -j $(JOBS)
+
+# Layout of the preamplifier and latch
+KLAYOUT      := klayout
+LAYOUT_BUILD := $(BUILD)/layout
+LAYOUT_CELLS := kunslicer_preamp kunslicer_latch
+LAYOUT_GDS   := $(LAYOUT_CELLS:%=$(LAYOUT_BUILD)/%.gds)
+PDK_KLAYOUT   = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+layout: $(LAYOUT_GDS)
+
+$(LAYOUT_GDS) &: layout/kunslicer_layout.py
+	mkdir -p $(LAYOUT_BUILD)
+	KLAYOUT_PATH=$(PDK_KLAYOUT) $(KLAYOUT) -zz -r layout/kunslicer_layout.py
+
+# the committed pictures in doc/
+layout-png: layout
+	cp $(LAYOUT_CELLS:%=$(LAYOUT_BUILD)/%.png) doc/
+
+# the kit's LU.b and wide-metal spacing rules, measured by our own script
+rulecheck: layout $(PYTHON)
+	$(PYTHON) layout/rulecheck.py $(LAYOUT_GDS)

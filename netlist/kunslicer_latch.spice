@@ -25,10 +25,4 @@ XM9 dp clk vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 $ clears the last decision
 XM10 dn clk vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 $ clears the last decision
 XM11 outp_n clk outn_n vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 $ equalises the outputs; the 2 GHz low phase left 20 to 30 mV of the last decision
 
-* wire loads
-XCop outp_n vss cparasitic c=1f
-XCon outn_n vss cparasitic c=1f
-XCdp dp vss cparasitic c=0.5f
-XCdn dn vss cparasitic c=0.5f
-XCtail tail vss cparasitic c=0.5f
 .ends

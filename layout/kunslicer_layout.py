@@ -1,0 +1,502 @@
+# Preamplifier and StrongARM latch of kunslicer, drawn from the SG13G2 PCells
+import os
+import pya
+
+# preamplifier sizes (netlist/kunslicer_preamp.spice), split into the units drawn
+PREAMP = {
+    "pair": {"w": 9.0, "l": 0.3, "ng": 4},
+    "cascode": {"w": 8.0, "l": 0.3, "ng": 2},
+    "ref": {"w": 30.0, "l": 0.5, "ng": 12},
+    "tail": {"w": 100.0, "l": 0.5, "ng": 40},
+    "split": {"w": 2.5, "l": 0.5, "ng": 1},
+    "replica": {"w": 0.7, "l": 0.3, "ng": 1},
+    "pmirror": {"w": 2.0, "l": 0.5, "ng": 1},
+    "nbias": {"w": 7.0, "l": 6.0, "ng": 14},
+    "rload": {"w": 1.0, "l": 13.8},
+    "rfeed": {"w": 0.5, "l": 14.0},
+    "rshift": {"w": 0.5, "l": 46.0},
+    "ccasc": {"w": 18.2, "l": 18.2},
+    "cnbias": {"w": 18.2, "l": 18.2},
+    "mirror_fingers": 4,
+    "nbias_units": 2,
+}
+
+# latch sizes (netlist/kunslicer_latch.spice)
+LATCH = {
+    "tail": {"w": 4.0, "l": 0.13, "ng": 2},
+    "pair": {"w": 3.0, "l": 0.13, "ng": 2},
+    "cross_n": {"w": 1.0, "l": 0.25, "ng": 1},
+    "cross_p": {"w": 0.4, "l": 0.13, "ng": 1},
+    "precharge": {"w": 0.4, "l": 0.13, "ng": 1},
+    "equalise": {"w": 0.4, "l": 0.13, "ng": 1},
+}
+
+OUT = "build/layout"
+
+ACTIV = (1, 0)
+POLY = (5, 0)
+METAL1 = (8, 0)
+METAL2 = (10, 0)
+METAL3 = (30, 0)
+METAL3_PIN = (30, 2)
+METAL3_TEXT = (30, 25)
+METAL5 = (67, 0)
+TOPMETAL1 = (126, 0)
+NWELL = (31, 0)
+PSD = (14, 0)
+METAL4 = (50, 0)
+
+TRACK_PITCH = 0.42
+SPINE_PITCH = 0.6
+UNIT_GAP = 0.5
+GATE = "gate:"
+
+
+def um(value):
+    return "%gu" % round(value, 3)
+
+
+def unit(size, count):
+    """One of count equal units of a device, same finger width."""
+    return {"w": size["w"] / count, "l": size["l"], "ng": size["ng"] // count}
+
+
+class Block:
+    def __init__(self, layout, name, ports):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+        self.ports = ports
+        self.tracks = []
+        self.nets = []
+        self.cache = {}
+
+    def layer(self, spec):
+        return self.layout.layer(spec[0], spec[1])
+
+    def box(self, spec, x1, y1, x2, y2):
+        self.cell.shapes(self.layer(spec)).insert(
+            pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def pcell(self, name, params, x, y, rotation=0):
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.cache:
+            self.cache[key] = self.layout.create_cell(name, "SG13_dev", params)
+            # KLayout carries on after a PCell error and leaves the cell empty
+            if self.cache[key].bbox().empty():
+                raise RuntimeError("PCell %s %s drew nothing" % (name, params))
+        child = self.cache[key]
+        trans = pya.DCplxTrans(1.0, rotation, False, x, y)
+        self.cell.insert(pya.DCellInstArray(child.cell_index(), trans))
+        return child, trans
+
+    def shapes_of(self, child, trans, spec):
+        region = pya.Region(child.begin_shapes_rec(self.layer(spec))).merged()
+        boxes = [trans * (pya.DBox(b.bbox()) * self.layout.dbu) for b in region.each()]
+        return sorted(boxes, key=lambda b: (b.left, b.bottom))
+
+    def via(self, bottom, top, x, y):
+        self.pcell("via_stack", {"b_layer": bottom, "t_layer": top,
+                                 "vn_columns": 1, "vn_rows": 1}, x, y)
+
+    def net(self, name):
+        if name not in self.nets:
+            self.nets.append(name)
+
+    # M1 stub from a terminal to its net's Metal2 track in the row
+    def connect(self, row, key, x, low, high):
+        net = key[len(GATE):] if key.startswith(GATE) else key
+        self.net(net)
+        y = row.tracks[key]
+        self.box(METAL1, x - 0.08, min(low, y - 0.105), x + 0.08, max(high, y + 0.105))
+        self.via("Metal1", "Metal2", x, y)
+        row.reach[key] = max(row.reach.get(key, x), x)
+
+    def spine_x(self, net):
+        return -1.5 - SPINE_PITCH * self.nets.index(net)
+
+    # Metal2 tracks to the Metal3 spines on the left, ports labelled there
+    def route(self, rows):
+        spans = {}
+        for row in rows:
+            for key, reach in row.reach.items():
+                net = key[len(GATE):] if key.startswith(GATE) else key
+                x = self.spine_x(net)
+                y = row.tracks[key]
+                self.box(METAL2, x - 0.145, y - 0.1, reach + 0.145, y + 0.1)
+                self.via("Metal2", "Metal3", x, y)
+                low, high = spans.get(net, (y, y))
+                spans[net] = (min(low, y), max(high, y))
+        for net, (low, high) in spans.items():
+            high = max(high, low + 0.6)
+            x = self.spine_x(net)
+            self.box(METAL3, x - 0.1, low - 0.1, x + 0.1, high + 0.1)
+            if net in self.ports:
+                self.box(METAL3_PIN, x - 0.1, low - 0.1, x + 0.1, high + 0.1)
+                middle = pya.DPoint(x, (low + high) / 2)
+                for spec in (METAL3_PIN, METAL3_TEXT):
+                    self.cell.shapes(self.layer(spec)).insert(
+                        pya.DText(net, pya.DTrans(middle.x, middle.y)))
+        return spans
+
+
+class Row:
+    """Devices side by side on one baseline, with one Metal2 track per net."""
+
+    def __init__(self, block, y, offsets, x=0.0):
+        self.block = block
+        self.y = y
+        self.x = x
+        self.tracks = {net: y + offset for net, offset in offsets.items()}
+        self.reach = {}
+        self.implant = []
+        self.top = max(self.tracks.values()) + 0.105
+        self.bottom = min(self.tracks.values()) - 0.105
+
+    def mos(self, kind, size, drain, gate, source):
+        block = self.block
+        params = {"w": um(size["w"]), "l": um(size["l"]), "ng": str(size["ng"])}
+        child, trans = block.pcell(kind, params, self.x, self.y)
+        strips = block.shapes_of(child, trans, METAL1)
+        for index, strip in enumerate(strips):
+            net = source if index % 2 == 0 else drain
+            block.connect(self, net, strip.center().x, strip.bottom, strip.top)
+
+        # gate bar under the fingers, one contact a finger
+        fingers = block.shapes_of(child, trans, POLY)
+        left = fingers[0].left
+        right = fingers[-1].right
+        bar = self.y - 0.33
+        block.box(POLY, left, self.y - 0.48, right, self.y - 0.15)
+        for finger in fingers:
+            block.via("GatPoly", "Metal1", finger.center().x, bar)
+        # a lone finger's bar is stretched to the Metal1 minimum area
+        middle = (left + right) / 2
+        block.box(METAL1, min(fingers[0].center().x - 0.13, middle - 0.3), bar - 0.08,
+                  max(fingers[-1].center().x + 0.13, middle + 0.3), bar + 0.08)
+        block.connect(self, GATE + gate, middle, bar - 0.08, bar + 0.08)
+        if kind == "pmos":
+            self.implant.extend(block.shapes_of(child, trans, PSD))
+
+        active = block.shapes_of(child, trans, ACTIV)
+        self.x = max(b.right for b in active) + UNIT_GAP
+        self.top = max(self.top, fingers[0].top)
+        return child
+
+    def gap(self, width):
+        self.x += width
+
+    def tap(self, kind, net, width=1.0):
+        child, trans = self.block.pcell(kind, {"w": um(width), "l": um(1.0)}, self.x + 0.4, self.y)
+        metal = self.block.shapes_of(child, trans, METAL1)[0]
+        self.block.connect(self, net, metal.center().x, metal.bottom, metal.top)
+        self.x += width + 1.2
+
+
+def resistor(block, row, size, bottom_net, top_net):
+    params = {"w": um(size["w"]), "l": um(size["l"]), "b": "0"}
+    child, trans = block.pcell("rppd", params, row.x + 0.2, row.y)
+    pads = sorted(block.shapes_of(child, trans, METAL1), key=lambda b: b.bottom)
+    block.connect(row, bottom_net, pads[0].center().x, pads[0].bottom, pads[0].top)
+    block.connect(row, top_net, pads[-1].center().x, pads[-1].bottom, pads[-1].top)
+    row.x += size["w"] + 1.4
+
+
+def resistor_flat(block, row, size, left_net, right_net):
+    # lying along x, pads at both ends above their tracks
+    params = {"w": um(size["w"]), "l": um(size["l"]), "b": "0"}
+    child, trans = block.pcell("rppd", params, row.x + size["l"] + 0.62, row.y, 90)
+    pads = sorted(block.shapes_of(child, trans, METAL1), key=lambda b: b.left)
+    for pad, net in ((pads[0], left_net), (pads[-1], right_net)):
+        block.connect(row, net, pad.center().x, pad.bottom, pad.top)
+    row.x += size["l"] + 1.4
+
+
+def landing(block, top, x, y):
+    block.via("Metal2", top, x, y)
+    for spec in (METAL3, METAL4):
+        block.box(spec, x - 0.145, y - 0.3, x + 0.145, y + 0.3)
+
+
+def capacitor(block, row, size, top_net, bottom_net):
+    # top plate on TopMetal1, bottom plate on Metal5, both brought down to the tracks below
+    params = {"w": um(size["w"]), "l": um(size["l"])}
+    x = row.x + 0.6
+    block.pcell("cmim", params, x, row.y)
+    plate_x = x + 1.0
+    block.box(METAL5, plate_x - 0.3, row.tracks[bottom_net], plate_x + 0.3, row.y)
+    landing(block, "Metal5", plate_x, row.tracks[bottom_net])
+    block.net(bottom_net)
+    row.reach[bottom_net] = max(row.reach.get(bottom_net, plate_x), plate_x)
+    top_x = x + size["w"] - 1.2
+    block.box(TOPMETAL1, top_x - 0.82, row.tracks[top_net], top_x + 0.82, row.y + 1.5)
+    landing(block, "TopMetal1", top_x, row.tracks[top_net])
+    block.net(top_net)
+    row.reach[top_net] = max(row.reach.get(top_net, top_x), top_x)
+    row.x += size["w"] + 1.8
+
+
+def tap_strip(block, y, left, right, ring_x):
+    """Substrate tie across the block, its Metal1 run out to the ring."""
+    child, trans = block.pcell("ptap1", {"w": um(right - left), "l": um(0.6)}, left, y)
+    metal = block.shapes_of(child, trans, METAL1)[0]
+    block.box(METAL1, ring_x, metal.bottom, metal.left + 0.01, metal.top)
+    return y + 0.6
+
+
+def guard_ring(block, left, bottom, right, top, net):
+    width = 0.8
+    pieces = [
+        (left, bottom, right, bottom + width),
+        (left, top - width, right, top),
+        (left, bottom + width + 0.4, left + width, top - width - 0.4),
+        (right - width, bottom + width + 0.4, right, top - width - 0.4),
+    ]
+    for x1, y1, x2, y2 in pieces:
+        block.pcell("ptap1", {"w": um(x2 - x1), "l": um(y2 - y1)}, x1, y1)
+    for x1, x2 in ((left, left + width), (right - width, right)):
+        block.box(METAL1, x1 + 0.1, bottom + 0.1, x2 - 0.1, top - 0.1)
+    spine = block.spine_x(net)
+    for y in (bottom + width / 2, top - width / 2):
+        block.via("Metal1", "Metal3", spine, y)
+        block.box(METAL2, spine - 0.145, y - 0.3, spine + 0.145, y + 0.3)
+    return [(bottom + width / 2), (top - width / 2)]
+
+
+def tracks(drains=(), gates=(), above=0.0):
+    """Track offsets: drains upward from the baseline, gates downward under the gate bar."""
+    offsets = {}
+    for index, net in enumerate(drains):
+        offsets[net] = above + 0.2 + TRACK_PITCH * index
+    for index, net in enumerate(gates):
+        offsets[GATE + net] = -0.33 - TRACK_PITCH * index
+    return offsets
+
+
+class Floor:
+    """Rows stacked upward, a substrate tie strip between neighbours."""
+
+    def __init__(self, block):
+        self.block = block
+        self.rows = []
+        self.strips = []
+        self.y = 2.5
+
+    def row(self, offsets):
+        row = Row(self.block, self.y - min(offsets.values()) + 0.105, offsets)
+        self.rows.append(row)
+        return row
+
+    def close(self, row, height=None):
+        top = row.top if height is None else max(row.top, height)
+        self.strips.append(top + 0.6)
+        self.y = top + 0.6 + 0.6 + 0.8
+
+    def well(self, row, start):
+        """NWell over a PMOS row and its tie, one pSD over all its devices."""
+        block = self.block
+        block.box(NWELL, start - 0.8, row.bottom - 0.3, row.x, row.top + 0.6)
+        implant = pya.DBox()
+        for shape in row.implant:
+            implant += shape
+        block.box(PSD, implant.left, implant.bottom, implant.right, implant.top)
+        self.y = row.top + 0.6 + 1.2
+
+    def finish(self):
+        return finish(self.block, self.rows, self.strips, self.y)
+
+
+def placed(row, pattern, devices):
+    for letter in pattern:
+        kind, size, drain, gate, source = devices[letter]
+        row.mos(kind, size, drain, gate, source)
+
+
+def preamp(layout):
+    size = PREAMP
+    block = Block(layout, "kunslicer_preamp",
+                  ["inp", "inn", "outp", "outn", "ibias", "nbias", "vdd", "vss"])
+    # the inputs are kept apart by vss, since their coupling counts twice in a differential drive
+    for net in ["inp", "vss", "inn", "vdd", "outp", "outn", "ibias", "nbias",
+                "tail", "drain_n", "drain_p", "casc", "replica", "pmirror"]:
+        block.net(net)
+    floor = Floor(block)
+
+    # bias mirror of the DAC, long fingers
+    for index in range(size["nbias_units"]):
+        row = floor.row(tracks(["vss", "nbias"], ["nbias"]))
+        row.mos("nmos", unit(size["nbias"], size["nbias_units"]), "nbias", "nbias", "vss")
+        floor.close(row)
+
+    # level shift of the cascode bias
+    row = floor.row({"replica": -1.0, "tail": -1.42})
+    resistor_flat(block, row, size["rshift"], "replica", "tail")
+    floor.close(row, row.y + 0.5)
+
+    # tail mirror, reference units spread through the tail units
+    fingers = size["mirror_fingers"]
+    tail_unit = unit(size["tail"], size["tail"]["ng"] // fingers)
+    ref_unit = unit(size["ref"], size["ref"]["ng"] // fingers)
+    dummy = {"w": tail_unit["w"] / fingers, "l": tail_unit["l"], "ng": 1}
+    for pattern in ("DTTRTSTTD", "DTRTTTRTD"):
+        row = floor.row(tracks(["vss", "tail", "ibias", "pmirror"], ["ibias", "vss"]))
+        for letter in pattern:
+            if letter == "T":
+                row.mos("nmos", tail_unit, "tail", "ibias", "vss")
+            elif letter == "R":
+                row.mos("nmos", ref_unit, "ibias", "ibias", "vss")
+            elif letter == "S":
+                row.mos("nmos", size["split"], "pmirror", "ibias", "vss")
+            else:
+                row.mos("nmos", dummy, "vss", "vss", "vss")
+        floor.close(row)
+
+    # input pair, ABBA over BAAB, dummies at both ends
+    pair_unit = unit(size["pair"], size["pair"]["ng"])
+    for pattern in ("DABBAD", "DBAABD"):
+        row = floor.row(tracks(["tail", "drain_n", "drain_p", "vss"], ["inp", "vss", "inn"]))
+        for letter in pattern:
+            if letter == "A":
+                row.mos("nmos", pair_unit, "drain_n", "inp", "tail")
+            elif letter == "B":
+                row.mos("nmos", pair_unit, "drain_p", "inn", "tail")
+            else:
+                row.mos("nmos", {"w": pair_unit["w"], "l": pair_unit["l"], "ng": 1}, "vss", "vss", "vss")
+        floor.close(row)
+
+    # cascodes interleaved, then the bias replica
+    cascode_unit = unit(size["cascode"], size["cascode"]["ng"])
+    row = floor.row(tracks(["drain_n", "drain_p", "outn", "outp", "vss", "casc", "replica"], ["casc", "vss"]))
+    for letter in "DABBAD":
+        if letter == "A":
+            row.mos("nmos", cascode_unit, "outn", "casc", "drain_n")
+        elif letter == "B":
+            row.mos("nmos", cascode_unit, "outp", "casc", "drain_p")
+        else:
+            row.mos("nmos", {"w": cascode_unit["w"], "l": cascode_unit["l"], "ng": 1}, "vss", "vss", "vss")
+    row.gap(1.0)
+    row.mos("nmos", size["replica"], "casc", "casc", "replica")
+    floor.close(row)
+
+    # loads side by side, feed resistor apart
+    height = max(size["rload"]["l"], size["rfeed"]["l"]) + 0.5
+    row = floor.row(dict(tracks(["outn", "outp", "casc"], above=height), vdd=-0.75))
+    resistor(block, row, size["rload"], "vdd", "outn")
+    resistor(block, row, size["rload"], "vdd", "outp")
+    row.gap(2.0)
+    resistor(block, row, size["rfeed"], "vdd", "casc")
+    floor.close(row)
+
+    # bypass capacitors, tracks below
+    row = floor.row({"vss": -1.4, "casc": -2.6, "nbias": -3.8})
+    capacitor(block, row, size["ccasc"], "casc", "vss")
+    capacitor(block, row, size["cnbias"], "nbias", "vss")
+    floor.close(row, row.y + size["ccasc"]["l"] + 0.6)
+
+    # PMOS mirror in its own well, with the well tie
+    floor.y += 1.0
+    row = floor.row(tracks(["vdd", "pmirror", "nbias"], ["pmirror", "vdd"]))
+    start = row.x
+    dummy_p = {"w": size["pmirror"]["w"], "l": size["pmirror"]["l"], "ng": 1}
+    row.mos("pmos", dummy_p, "vdd", "vdd", "vdd")
+    row.mos("pmos", size["pmirror"], "pmirror", "pmirror", "vdd")
+    row.mos("pmos", size["pmirror"], "nbias", "pmirror", "vdd")
+    row.mos("pmos", dummy_p, "vdd", "vdd", "vdd")
+    row.gap(0.6)
+    row.tap("ntap1", "vdd", 1.0)
+    floor.well(row, start)
+    return floor.finish()
+
+
+def latch(layout):
+    size = LATCH
+    block = Block(layout, "kunslicer_latch",
+                  ["inp", "inn", "clk", "outp_n", "outn_n", "vdd", "vss"])
+    for net in ["inp", "vss", "inn", "clk", "vdd", "outp_n", "outn_n", "tail", "dp", "dn"]:
+        block.net(net)
+    floor = Floor(block)
+
+    def dummy(kind, device, net):
+        return (kind, {"w": device["w"], "l": device["l"], "ng": 1}, net, net, net)
+
+    # clocked tail between dummies
+    row = floor.row(tracks(["vss", "tail"], ["clk", "vss"]))
+    tail_finger = unit(size["tail"], size["tail"]["ng"])
+    placed(row, "DTD", {"D": dummy("nmos", tail_finger, "vss"),
+                        "T": ("nmos", size["tail"], "tail", "clk", "vss")})
+    floor.close(row)
+
+    # input pair, ABBA
+    pair = unit(size["pair"], size["pair"]["ng"])
+    row = floor.row(tracks(["tail", "dp", "dn", "vss"], ["inp", "vss", "inn"]))
+    placed(row, "DABBAD", {"D": dummy("nmos", pair, "vss"),
+                           "A": ("nmos", pair, "dp", "inp", "tail"),
+                           "B": ("nmos", pair, "dn", "inn", "tail")})
+    floor.close(row)
+
+    # cross-coupled NMOS, each split in two for ABBA
+    cross = {"w": size["cross_n"]["w"] / 2, "l": size["cross_n"]["l"], "ng": 1}
+    row = floor.row(tracks(["dp", "dn", "outp_n", "outn_n", "vss"], ["outn_n", "outp_n", "vss"]))
+    placed(row, "DABBAD", {"D": dummy("nmos", cross, "vss"),
+                           "A": ("nmos", cross, "outp_n", "outn_n", "dp"),
+                           "B": ("nmos", cross, "outn_n", "outp_n", "dn")})
+    floor.close(row)
+
+    # PMOS row mirrored about the equalising switch
+    floor.y += 1.0
+    row = floor.row(tracks(["vdd", "outp_n", "outn_n", "dp", "dn"], ["clk", "outn_n", "outp_n", "vdd"]))
+    start = row.x
+    cross_p = size["cross_p"]
+    precharge = size["precharge"]
+    placed(row, "D9751680D", {
+        "D": dummy("pmos", cross_p, "vdd"),
+        "9": ("pmos", precharge, "dp", "clk", "vdd"),
+        "7": ("pmos", precharge, "outp_n", "clk", "vdd"),
+        "5": ("pmos", cross_p, "outp_n", "outn_n", "vdd"),
+        "1": ("pmos", size["equalise"], "outp_n", "clk", "outn_n"),
+        "6": ("pmos", cross_p, "outn_n", "outp_n", "vdd"),
+        "8": ("pmos", precharge, "outn_n", "clk", "vdd"),
+        "0": ("pmos", precharge, "dn", "clk", "vdd"),
+    })
+    row.gap(0.6)
+    row.tap("ntap1", "vdd", 1.0)
+    floor.well(row, start)
+    return floor.finish()
+
+
+def finish(block, rows, strips, top):
+    right = block.cell.dbbox().right + 1.5
+    ring_left = block.spine_x(block.nets[-1]) - 1.5
+    for strip in strips:
+        tap_strip(block, strip, 0.0, right - 1.5, ring_left + 0.4)
+    ring_y = guard_ring(block, ring_left, 0.0, right, top + 0.8, "vss")
+    block.route(rows)
+    x = block.spine_x("vss")
+    block.box(METAL3, x - 0.1, ring_y[0] - 0.1, x + 0.1, ring_y[1] + 0.1)
+    return block
+
+
+def write(block, path):
+    os.makedirs(OUT, exist_ok=True)
+    keep = pya.SaveLayoutOptions()
+    keep.add_cell(block.cell.cell_index())
+    block.layout.write(path, keep)
+
+
+def picture(path, png):
+    view = pya.LayoutView()
+    view.load_layout(path, "sg13g2")
+    view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(png, 640, 640)
+
+
+layout = pya.Layout()
+layout.technology_name = "sg13g2"
+layout.dbu = 0.001
+for build in (preamp, latch):
+    block = build(layout)
+    path = os.path.join(OUT, block.cell.name + ".gds")
+    write(block, path)
+    picture(path, os.path.join(OUT, block.cell.name + ".png"))
+    print("%s: %.1f x %.1f um" % (block.cell.name, block.cell.dbbox().width(), block.cell.dbbox().height()))
