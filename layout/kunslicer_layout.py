@@ -69,6 +69,8 @@ class Block:
         self.tracks = []
         self.nets = []
         self.cache = {}
+        self.spine_origin = -1.5
+        self.spine_at = {}
 
     def layer(self, spec):
         return self.layout.layer(spec[0], spec[1])
@@ -77,14 +79,17 @@ class Block:
         self.cell.shapes(self.layer(spec)).insert(
             pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
-    def pcell(self, name, params, x, y, rotation=0):
+    def variant(self, name, params):
         key = (name, tuple(sorted(params.items())))
         if key not in self.cache:
             self.cache[key] = self.layout.create_cell(name, "SG13_dev", params)
             # KLayout carries on after a PCell error and leaves the cell empty
             if self.cache[key].bbox().empty():
                 raise RuntimeError("PCell %s %s drew nothing" % (name, params))
-        child = self.cache[key]
+        return self.cache[key]
+
+    def pcell(self, name, params, x, y, rotation=0):
+        child = self.variant(name, params)
         trans = pya.DCplxTrans(1.0, rotation, False, x, y)
         self.cell.insert(pya.DCellInstArray(child.cell_index(), trans))
         return child, trans
@@ -104,25 +109,32 @@ class Block:
 
     # M1 stub from a terminal to its net's Metal2 track in the row
     def connect(self, row, key, x, low, high):
-        net = key[len(GATE):] if key.startswith(GATE) else key
+        net = key.split(":")[-1]
         self.net(net)
         y = row.tracks[key]
         self.box(METAL1, x - 0.08, min(low, y - 0.105), x + 0.08, max(high, y + 0.105))
         self.via("Metal1", "Metal2", x, y)
-        row.reach[key] = max(row.reach.get(key, x), x)
+        low, high = row.reach.get(key, (x, x))
+        row.reach[key] = (min(low, x), max(high, x))
 
     def spine_x(self, net):
-        return -1.5 - SPINE_PITCH * self.nets.index(net)
+        if net in self.spine_at:
+            return self.spine_at[net]
+        return self.spine_origin - SPINE_PITCH * self.nets.index(net)
 
     # Metal2 tracks to the Metal3 spines on the left, ports labelled there
     def route(self, rows):
         spans = {}
         for row in rows:
-            for key, reach in row.reach.items():
-                net = key[len(GATE):] if key.startswith(GATE) else key
+            for key, (first, last) in row.reach.items():
+                net = key.split(":")[-1]
                 x = self.spine_x(net)
                 y = row.tracks[key]
-                self.box(METAL2, x - 0.145, y - 0.1, reach + 0.145, y + 0.1)
+                left = min(x, first) - 0.145
+                right = max(x, last) + 0.145
+                # a track under its own spine is stretched to the Metal2 minimum area
+                grow = max(0.0, 0.75 - (right - left)) / 2
+                self.box(METAL2, left - grow, y - 0.1, right + grow, y + 0.1)
                 self.via("Metal2", "Metal3", x, y)
                 low, high = spans.get(net, (y, y))
                 spans[net] = (min(low, y), max(high, y))
@@ -137,6 +149,20 @@ class Block:
                     self.cell.shapes(self.layer(spec)).insert(
                         pya.DText(net, pya.DTrans(middle.x, middle.y)))
         return spans
+
+
+def mos_params(size):
+    return {"w": um(size["w"]), "l": um(size["l"]), "ng": str(size["ng"])}
+
+
+def span(block, pattern, devices):
+    """Width of a row of devices, for centring it."""
+    width = UNIT_GAP * (len(pattern) - 1)
+    for letter in pattern:
+        kind, size = devices[letter][:2]
+        child = block.variant(kind, mos_params(size))
+        width += pya.Region(child.begin_shapes_rec(block.layer(ACTIV))).bbox().width() * block.layout.dbu
+    return width
 
 
 class Row:
@@ -154,7 +180,7 @@ class Row:
 
     def mos(self, kind, size, drain, gate, source):
         block = self.block
-        params = {"w": um(size["w"]), "l": um(size["l"]), "ng": str(size["ng"])}
+        params = mos_params(size)
         child, trans = block.pcell(kind, params, self.x, self.y)
         strips = block.shapes_of(child, trans, METAL1)
         for index, strip in enumerate(strips):
@@ -181,6 +207,10 @@ class Row:
         self.x = max(b.right for b in active) + UNIT_GAP
         self.top = max(self.top, fingers[0].top)
         return child
+
+    def shield(self, key, left):
+        """A track with no terminal, across the row, between two tracks of a pair."""
+        self.reach[key] = (left, self.x - UNIT_GAP)
 
     def gap(self, width):
         self.x += width
@@ -226,12 +256,12 @@ def capacitor(block, row, size, top_net, bottom_net):
     block.box(METAL5, plate_x - 0.3, row.tracks[bottom_net], plate_x + 0.3, row.y)
     landing(block, "Metal5", plate_x, row.tracks[bottom_net])
     block.net(bottom_net)
-    row.reach[bottom_net] = max(row.reach.get(bottom_net, plate_x), plate_x)
+    row.reach[bottom_net] = (min(row.reach.get(bottom_net, (plate_x, plate_x))[0], plate_x), plate_x)
     top_x = x + size["w"] - 1.2
     block.box(TOPMETAL1, top_x - 0.82, row.tracks[top_net], top_x + 0.82, row.y + 1.5)
     landing(block, "TopMetal1", top_x, row.tracks[top_net])
     block.net(top_net)
-    row.reach[top_net] = max(row.reach.get(top_net, top_x), top_x)
+    row.reach[top_net] = (min(row.reach.get(top_net, (top_x, top_x))[0], top_x), top_x)
     row.x += size["w"] + 1.8
 
 
@@ -281,8 +311,8 @@ class Floor:
         self.strips = []
         self.y = 2.5
 
-    def row(self, offsets):
-        row = Row(self.block, self.y - min(offsets.values()) + 0.105, offsets)
+    def row(self, offsets, x=0.0):
+        row = Row(self.block, self.y - min(offsets.values()) + 0.105, offsets, x)
         self.rows.append(row)
         return row
 
@@ -411,43 +441,27 @@ def latch(layout):
     size = LATCH
     block = Block(layout, "kunslicer_latch",
                   ["inp", "inn", "clk", "outp_n", "outn_n", "vdd", "vss"])
-    for net in ["inp", "vss", "inn", "clk", "vdd", "outp_n", "outn_n", "tail", "dp", "dn"]:
+    for net in ["outp_n", "vss", "outn_n", "vdd", "dp", "clk", "dn", "inp", "tail", "inn"]:
         block.net(net)
     floor = Floor(block)
 
     def dummy(kind, device, net):
         return (kind, {"w": device["w"], "l": device["l"], "ng": 1}, net, net, net)
 
-    # clocked tail between dummies
-    row = floor.row(tracks(["vss", "tail"], ["clk", "vss"]))
     tail_finger = unit(size["tail"], size["tail"]["ng"])
-    placed(row, "DTD", {"D": dummy("nmos", tail_finger, "vss"),
-                        "T": ("nmos", size["tail"], "tail", "clk", "vss")})
-    floor.close(row)
-
-    # input pair, ABBA
+    tail = {"D": dummy("nmos", tail_finger, "vss"),
+            "T": ("nmos", size["tail"], "tail", "clk", "vss")}
     pair = unit(size["pair"], size["pair"]["ng"])
-    row = floor.row(tracks(["tail", "dp", "dn", "vss"], ["inp", "vss", "inn"]))
-    placed(row, "DABBAD", {"D": dummy("nmos", pair, "vss"),
-                           "A": ("nmos", pair, "dp", "inp", "tail"),
-                           "B": ("nmos", pair, "dn", "inn", "tail")})
-    floor.close(row)
-
-    # cross-coupled NMOS, each split in two for ABBA
+    inputs = {"D": dummy("nmos", pair, "vss"),
+              "A": ("nmos", pair, "dp", "inp", "tail"),
+              "B": ("nmos", pair, "tail", "inn", "dn")}
     cross = {"w": size["cross_n"]["w"] / 2, "l": size["cross_n"]["l"], "ng": 1}
-    row = floor.row(tracks(["dp", "dn", "outp_n", "outn_n", "vss"], ["outn_n", "outp_n", "vss"]))
-    placed(row, "DABBAD", {"D": dummy("nmos", cross, "vss"),
-                           "A": ("nmos", cross, "outp_n", "outn_n", "dp"),
-                           "B": ("nmos", cross, "outn_n", "outp_n", "dn")})
-    floor.close(row)
-
-    # PMOS row mirrored about the equalising switch
-    floor.y += 1.0
-    row = floor.row(tracks(["vdd", "outp_n", "outn_n", "dp", "dn"], ["clk", "outn_n", "outp_n", "vdd"]))
-    start = row.x
+    regenerate = {"D": dummy("nmos", cross, "vss"),
+                  "A": ("nmos", cross, "outp_n", "outn_n", "dp"),
+                  "B": ("nmos", cross, "dn", "outp_n", "outn_n")}
     cross_p = size["cross_p"]
     precharge = size["precharge"]
-    placed(row, "D9751680D", {
+    pull_up = {
         "D": dummy("pmos", cross_p, "vdd"),
         "9": ("pmos", precharge, "dp", "clk", "vdd"),
         "7": ("pmos", precharge, "outp_n", "clk", "vdd"),
@@ -456,16 +470,64 @@ def latch(layout):
         "6": ("pmos", cross_p, "outn_n", "outp_n", "vdd"),
         "8": ("pmos", precharge, "outn_n", "clk", "vdd"),
         "0": ("pmos", precharge, "dn", "clk", "vdd"),
-    })
-    row.gap(0.6)
+    }
+    rows = [("DTD", tail), ("DABABD", inputs), ("DABABD", regenerate), ("D9751680D", pull_up)]
+    widths = [span(block, pattern, devices) for pattern, devices in rows]
+    centre = max(widths) / 2 + 2.2
+
+    # The pairs are interdigitated ABAB, with drain and source swapped on B, so that each
+    # side's tracks are the mirror image of the other's. Spines mirror about the centre line
+    # too, and vss runs down the left edge. ABBA with the spines off centre left dp and
+    # outp_n with 2 fF more than dn and outn_n, and the latch with a 15 mV offset.
+    block.spine_at["clk"] = centre
+    mirrored = [("dp", "dn"), ("outp_n", "outn_n"), ("inp", "inn"), ("tail", "vdd")]
+    for index, (left, right) in enumerate(mirrored):
+        block.spine_at[left] = centre - SPINE_PITCH * (index + 1)
+        block.spine_at[right] = centre + SPINE_PITCH * (index + 1)
+    block.spine_at["vss"] = -1.0
+
+    def start(width):
+        return centre - width / 2
+
+    # clocked tail between dummies
+    row = floor.row(tracks(["vss", "tail"], ["clk", "vss"]), start(widths[0]))
+    placed(row, *rows[0])
+    floor.close(row)
+
+    # input pair
+    row = floor.row(tracks(["vss", "dn", "tail", "dp", "shield:vss"], ["inp", "vss", "inn"]),
+                    start(widths[1]))
+    placed(row, *rows[1])
+    row.shield("shield:vss", start(widths[1]))
+    floor.close(row)
+
+    # cross-coupled NMOS, each split in two
+    row = floor.row(tracks(["vss", "dn", "outn_n", "shield:vss", "outp_n", "dp", "top:vss"],
+                           ["outn_n", "vss", "outp_n"]), start(widths[2]))
+    placed(row, *rows[2])
+    row.shield("shield:vss", start(widths[2]))
+    row.shield("top:vss", start(widths[2]))
+    floor.close(row)
+
+    # PMOS row mirrored about the equalising switch, well ties at both ends
+    floor.y += 1.0
+    row = floor.row(tracks(["vdd", "dp", "outp_n", "shield:vdd", "outn_n", "dn", "top:vdd"],
+                           ["outn_n", "clk", "outp_n", "vdd"]),
+                    start(widths[3]) - 2.2)
+    first = row.x
     row.tap("ntap1", "vdd", 1.0)
-    floor.well(row, start)
+    placed(row, *rows[3])
+    row.shield("shield:vdd", first + 2.2)
+    row.shield("top:vdd", first + 2.2)
+    row.gap(0.3)
+    row.tap("ntap1", "vdd", 1.0)
+    floor.well(row, first + 0.4)
     return floor.finish()
 
 
 def finish(block, rows, strips, top):
     right = block.cell.dbbox().right + 1.5
-    ring_left = block.spine_x(block.nets[-1]) - 1.5
+    ring_left = min([0.0] + [block.spine_x(net) for net in block.nets]) - 2.5
     for strip in strips:
         tap_strip(block, strip, 0.0, right - 1.5, ring_left + 0.4)
     ring_y = guard_ring(block, ring_left, 0.0, right, top + 0.8, "vss")
