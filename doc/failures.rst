@@ -100,3 +100,44 @@ alter for each code, and an ``.ic`` holds q = 0 and qb = vdd for the operating p
 0 decision, and releases them for the transient.
 ``signoff sim signoff/kunslicer.toml trim --corner typ --samples 2`` then ran with no failed
 stepping at all.
+
+Input coupling of the drawn preamplifier
+----------------------------------------
+
+The first preamplifier layout had the gate tracks of inp and inn next to each other under both
+rows of the input pair, and their spines side by side. ``signoff sim
+signoff/kunslicer_preamp.toml cin --corner typ`` gave 40.7 fF against 40 fF, where the schematic
+gives 28.5 fF. The extracted netlist (``signoff extract signoff/kunslicer_preamp.toml
+kunslicer_preamp``) showed 4.1 fF from inp to inn. The drive is differential, so that coupling
+counts twice.
+
+Fix: a vss gate track runs between the inp and inn tracks, and the vss spine between their
+spines. inp to inn fell to 0.15 fF and the same command gave 35.4 fF.
+
+Drawn latch with a built-in offset
+----------------------------------
+
+The first latch layout had its pairs in ABBA and every spine at one side of the block.
+``signoff sim signoff/kunslicer_latch.toml delay --corner typ`` failed with "q moves 0 times
+after the clock edge": the latch took the same decision every cycle, at +-13 to 20 mV on its
+inputs. The extracted netlist gave dp 7.4 fF and dn 5.6 fF of wiring, because the outer units
+of ABBA (A) have the longer tracks, and the clock coupled 0.76 fF into outn_n but 0.17 fF into
+outp_n, because the clock gate track of the PMOS row lay next to the outn_n gate track. In a
+copy of that run with the latch's wiring capacitors deleted, the delay was 202.8 ps; with only
+those on outp_n and outn_n deleted, 223.7 ps.
+
+Fix: the pairs are interdigitated ABAB, with drain and source swapped on B so that each side is
+the mirror image of the other; the spines mirror about the centre line (clk on it, vss at the
+edge); the clock gate track lies between the two output gate tracks. The wiring is then dp
+8.25 fF, dn 8.52 fF, outp_n 8.2 fF and outn_n 8.8 fF, and the same command gave 314 ps.
+
+Drawn latch too slow at slow_hot (open)
+---------------------------------------
+
+With the latch drawn as above, ``signoff sim signoff/kunslicer_latch.toml delay --corner
+slow_hot`` gave 561.5 ps against 450 ps (typ 314 ps). The schematic figures assumed 1 fF of
+wire on each latch output, and the layout has about 8 fF: 2.4 fF to the internal node of the
+same side, 2.7 fF to vss, 2.0 fF to vdd, 0.8 fF to clk and 0.6 fF to the other output. At about
+21 ps per fF (design review, R3.1) that accounts for the excess. Not fixed yet. The outputs need
+a tighter layout (the cross-coupled NMOS and PMOS of one side in one column with the output on
+Metal1), or the latch must be sized for the drawn load.
