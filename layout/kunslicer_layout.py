@@ -480,7 +480,7 @@ def latch(layout):
     # too, and vss runs down the left edge. ABBA with the spines off centre left dp and
     # outp_n with 2 fF more than dn and outn_n, and the latch with a 15 mV offset.
     block.spine_at["clk"] = centre
-    mirrored = [("dp", "dn"), ("outp_n", "outn_n"), ("inp", "inn"), ("tail", "vdd")]
+    mirrored = [("dp", "dn"), ("inp", "inn"), ("outp_n", "outn_n"), ("tail", "vdd")]
     for index, (left, right) in enumerate(mirrored):
         block.spine_at[left] = centre - SPINE_PITCH * (index + 1)
         block.spine_at[right] = centre + SPINE_PITCH * (index + 1)
@@ -502,23 +502,20 @@ def latch(layout):
     floor.close(row)
 
     # cross-coupled NMOS, each split in two
-    row = floor.row(tracks(["vss", "dn", "outn_n", "shield:vss", "outp_n", "dp", "top:vss"],
+    row = floor.row(tracks(["vss", "dn", "outn_n", "shield:vss", "outp_n", "dp"],
                            ["outn_n", "vss", "outp_n"]), start(widths[2]))
     placed(row, *rows[2])
     row.shield("shield:vss", start(widths[2]))
-    row.shield("top:vss", start(widths[2]))
     floor.close(row)
 
     # PMOS row mirrored about the equalising switch, well ties at both ends
-    floor.y += 1.0
-    row = floor.row(tracks(["vdd", "dp", "outp_n", "shield:vdd", "outn_n", "dn", "top:vdd"],
+    row = floor.row(tracks(["vdd", "dp", "outp_n", "shield:vdd", "outn_n", "dn"],
                            ["outn_n", "clk", "outp_n", "vdd"]),
                     start(widths[3]) - 2.2)
     first = row.x
     row.tap("ntap1", "vdd", 1.0)
     placed(row, *rows[3])
     row.shield("shield:vdd", first + 2.2)
-    row.shield("top:vdd", first + 2.2)
     row.gap(0.3)
     row.tap("ntap1", "vdd", 1.0)
     floor.well(row, first + 0.4)
