@@ -131,13 +131,37 @@ the mirror image of the other; the spines mirror about the centre line (clk on i
 edge); the clock gate track lies between the two output gate tracks. The wiring is then dp
 8.25 fF, dn 8.52 fF, outp_n 8.2 fF and outn_n 8.8 fF, and the same command gave 314 ps.
 
-Drawn latch too slow at slow_hot (open)
----------------------------------------
+Drawn latch too slow at the slow corners (open)
+-----------------------------------------------
 
-With the latch drawn as above, ``signoff sim signoff/kunslicer_latch.toml delay --corner
-slow_hot`` gave 561.5 ps against 450 ps (typ 314 ps). The schematic figures assumed 1 fF of
-wire on each latch output, and the layout has about 8 fF: 2.4 fF to the internal node of the
-same side, 2.7 fF to vss, 2.0 fF to vdd, 0.8 fF to clk and 0.6 fF to the other output. At about
-21 ps per fF (design review, R3.1) that accounts for the excess. Not fixed yet. The outputs need
-a tighter layout (the cross-coupled NMOS and PMOS of one side in one column with the output on
-Metal1), or the latch must be sized for the drawn load.
+With the latch drawn as above, ``signoff run signoff/kunslicer_latch.toml -j 2`` gave a delay
+of 314.2 ps at typ, 551.4 ps at slow_cold, 561.5 ps at slow_hot, 191.9 ps at fast_cold and
+573.9 ps at slow_hot_lowres, against 450 ps. The schematic figures assumed 1 fF of wire on each
+latch output, and the layout has about 8 fF: 2.4 fF to the internal node of the same side,
+2.7 fF to vss, 2.0 fF to vdd, 0.8 fF to clk and 0.6 fF to the other output. At about 21 ps per
+fF (design review, R3.1) that accounts for the excess.
+
+Three layouts were tried, each checked with ``signoff sim signoff/kunslicer_latch.toml delay
+--corner slow_hot``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layout
+     - outp_n, outn_n wiring (fF)
+     - Delay at slow_hot (ps)
+   * - mirrored ABAB, spines about the centre line
+     - 8.2, 8.8
+     - 561.5
+   * - output spines away from the dp and dn spines, no outer shield tracks
+     - 8.4, 8.7
+     - 557.7
+   * - as the second, without the tie strip between the NMOS and PMOS rows
+     - 8.3, 8.6
+     - 552.2
+
+None of these moves the outputs much, because most of their metal is the track and spine
+style itself: four Metal2 tracks of 2.6 to 3.9 um, a Metal3 spine across two rows and Metal1
+runs from the 0.4 um PMOS up to tracks above them. Not fixed. The outputs need a tighter
+layout, with the cross-coupled NMOS and PMOS of one side in one column and the output on Metal1,
+or the latch must be sized for the drawn load.

@@ -52,28 +52,60 @@ then differs by less than 1 fF.
 Sizes and results
 -----------------
 
+Both cells are DRC clean in the kit's KLayout deck and match their netlists in LVS. The
+extracted rows, at each corner:
+
 .. list-table::
    :header-rows: 1
 
    * - Cell
      - Size (um)
-     - DRC
-     - LVS
-     - Extracted row
+     - Row
+     - typ
+     - slow_cold
+     - slow_hot
+     - fast_cold
+     - slow_hot_lowres
+     - Limit
    * - kunslicer_preamp
      - 60.6 x 92.3
-     - clean
-     - match
-     - cin 36.3 fF worst (fast_cold), at most 40
+     - cin (fF)
+     - 35.4
+     - 35.4
+     - 35.6
+     - 36.3
+     - 34.7
+     - at most 40
    * - kunslicer_latch
-     - 21.6 x 27.1
-     - clean
-     - match
-     - delay 314 ps at typ, 561.5 ps at slow_hot, at most 450
+     - 21.6 x 24.0
+     - delay (ps)
+     - 308.9
+     - 536.8
+     - 552.2
+     - 190.7
+     - 567.7
+     - at most 450
 
-The figures come from ``signoff run signoff/kunslicer_preamp.toml -j 2`` and ``signoff sim
-signoff/kunslicer_latch.toml delay --corner typ`` (and ``--corner slow_hot``). The latch misses
-its delay row at the slow corners; doc/failures.rst has the cause.
+The figures come from ``signoff run signoff/kunslicer_preamp.toml -j 2`` and ``signoff run
+signoff/kunslicer_latch.toml -j 2``, after ``make layout``; signoff does not build the layout.
+The latch misses its delay row at the three slow corners, because its outputs carry about 8 fF
+of wiring where the schematic assumed 1 fF; doc/failures.rst has the runs. In the whole slicer
+(signoff/kunslicer.toml, preamplifier and latch extracted, SR latch and DAC schematic), ``signoff
+sim signoff/kunslicer.toml delay --corner typ`` and ``cin --corner typ`` give the figures in the
+table below, against 228 ps and 28.5 fF with every block schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row at typ
+     - Schematic
+     - Preamplifier and latch extracted
+   * - delay
+     - 228 ps
+     - 314.2 ps
+   * - cin
+     - 28.5 fF
+     - 35.4 fF
 
 Own rule check
 --------------

@@ -33,18 +33,19 @@ LATCH = {
 
 OUT = "build/layout"
 
+# layers, from the kit's sg13g2.lyp
 ACTIV = (1, 0)
 POLY = (5, 0)
+PSD = (14, 0)
+NWELL = (31, 0)
 METAL1 = (8, 0)
 METAL2 = (10, 0)
 METAL3 = (30, 0)
 METAL3_PIN = (30, 2)
 METAL3_TEXT = (30, 25)
+METAL4 = (50, 0)
 METAL5 = (67, 0)
 TOPMETAL1 = (126, 0)
-NWELL = (31, 0)
-PSD = (14, 0)
-METAL4 = (50, 0)
 
 TRACK_PITCH = 0.42
 SPINE_PITCH = 0.6
@@ -66,7 +67,6 @@ class Block:
         self.layout = layout
         self.cell = layout.create_cell(name)
         self.ports = ports
-        self.tracks = []
         self.nets = []
         self.cache = {}
         self.spine_origin = -1.5
@@ -122,7 +122,7 @@ class Block:
             return self.spine_at[net]
         return self.spine_origin - SPINE_PITCH * self.nets.index(net)
 
-    # Metal2 tracks to the Metal3 spines on the left, ports labelled there
+    # Metal2 tracks out to the Metal3 spines, ports labelled on the spines
     def route(self, rows):
         spans = {}
         for row in rows:
@@ -316,10 +316,13 @@ class Floor:
         self.rows.append(row)
         return row
 
-    def close(self, row, height=None):
+    def close(self, row, height=None, tie=True):
         top = row.top if height is None else max(row.top, height)
-        self.strips.append(top + 0.6)
-        self.y = top + 0.6 + 0.6 + 0.8
+        if tie:
+            self.strips.append(top + 0.6)
+            self.y = top + 0.6 + 0.6 + 0.8
+        else:
+            self.y = top + 0.8
 
     def well(self, row, start):
         """NWell over a PMOS row and its tie, one pSD over all its devices."""
@@ -506,7 +509,8 @@ def latch(layout):
                            ["outn_n", "vss", "outp_n"]), start(widths[2]))
     placed(row, *rows[2])
     row.shield("shield:vss", start(widths[2]))
-    floor.close(row)
+    # no tie strip above, which keeps the output spines short; the ring ties this row
+    floor.close(row, tie=False)
 
     # PMOS row mirrored about the equalising switch, well ties at both ends
     row = floor.row(tracks(["vdd", "dp", "outp_n", "shield:vdd", "outn_n", "dn"],
