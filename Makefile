@@ -13,7 +13,7 @@ CAL_TB     := tb/kunslicer_cal_tb.sv
 CAL_TB_DIR := $(RTL_BUILD)/tb
 CAL_TB_BIN := $(CAL_TB_DIR)/Vkunslicer_cal_tb
 
-.PHONY: all cosim lint-rtl test-rtl clean-rtl test test-py system stimulus
+.PHONY: all cosim lint-rtl test-rtl clean-rtl test test-py system stimulus doubled-loads
 
 all: cosim
 
@@ -65,3 +65,7 @@ test: test-py test-rtl
 # The main job: calibration and PRBS-7 at the typical corner
 system: cosim
 	$(SIGNOFF) sim $(CONFIG) system --corner typ -j $(JOBS)
+
+# Delay margin for layout: every wire load doubled, slow corners
+doubled-loads:
+	bench/doubled_loads.sh

@@ -1,35 +1,46 @@
 * kunslicer_sr
 .subckt kunslicer_sr s_n r_n q qb vdd vss
 
-* A falling input pulls its own output up through a PMOS gated directly, and the
-* other output down through an NMOS. The NMOS needs a rising gate, so each input
-* has a small local inverter. Its threshold sits near mid-supply, just below the
-* loser's common-mode dip in the latch (0.55 V at slow_hot), so that the dip does
-* not start the wrong pull-down.
+* Each latch output drives one inverter and nothing else. The inverter is reset
+* low in every precharge, so the latch sees the same load whatever the SR latch
+* holds. A PMOS gated by the latch output itself, as in the first cut, conducts
+* during the common-mode dip with its drain at q or qb, and that state-dependent
+* load moved the trip point with the last decision.
+* q rises one stage later than it falls, through the pull-up driver.
 
-* local inverters
-XMsp s s_n vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ drives one NMOS gate
-XMsn s s_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ threshold near mid-supply
-XMrp r r_n vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ drives one NMOS gate
-XMrn r r_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ threshold near mid-supply
+* input inverters
+* The threshold is high, so that the inverter switches early in the loser's
+* fall, yet it stays below the winner's common-mode dip in the latch.
+XMsp s s_n vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 $ threshold near 0.55 V at 1.08 V
+XMsn s s_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ threshold near 0.55 V at 1.08 V
+XMrp r r_n vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 $ threshold near 0.55 V at 1.08 V
+XMrn r r_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ threshold near 0.55 V at 1.08 V
+
+* pull-up drivers
+XMup s_up s vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ rises only in precharge
+XMun s_up s vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ fast fall, starts q rising
+XMvp r_up r vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ rises only in precharge
+XMvn r_up r vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ fast fall, starts qb rising
 
 * q drivers
-XMqp q s_n vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 $ q rise, latch output direct
-XMqn q r vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ q fall, matched to the rise
+XMqp q s_up vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 $ q rise
+XMqn q r vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 $ q fall
 
 * qb drivers
-XMbp qb r_n vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 $ mirror of q
-XMbn qb s vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ mirror of q
+XMbp qb r_up vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 $ mirror of q
+XMbn qb s vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 $ mirror of q
 
 * keepers
-XMkqp q qb vdd vdd sg13_lv_pmos w=0.15u l=0.4u ng=1 $ weak, holds through precharge
-XMkqn q qb vss vss sg13_lv_nmos w=0.15u l=0.4u ng=1 $ weak, holds through precharge
-XMkbp qb q vdd vdd sg13_lv_pmos w=0.15u l=0.4u ng=1 $ weak, holds through precharge
-XMkbn qb q vss vss sg13_lv_nmos w=0.15u l=0.4u ng=1 $ weak, holds through precharge
+XMkqp q qb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ holds through precharge, a longer gate loads q
+XMkqn q qb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ holds through precharge, a longer gate loads q
+XMkbp qb q vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ holds through precharge, a longer gate loads qb
+XMkbn qb q vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ holds through precharge, a longer gate loads qb
 
 * wire loads
 XCq q vss cparasitic c=1f
 XCqb qb vss cparasitic c=1f
 XCs s vss cparasitic c=0.3f
 XCr r vss cparasitic c=0.3f
+XCsup s_up vss cparasitic c=0.2f
+XCrup r_up vss cparasitic c=0.2f
 .ends
