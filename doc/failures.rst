@@ -100,3 +100,83 @@ alter for each code, and an ``.ic`` holds q = 0 and qb = vdd for the operating p
 0 decision, and releases them for the transient.
 ``signoff sim signoff/kunslicer.toml trim --corner typ --samples 2`` then ran with no failed
 stepping at all.
+
+Hysteresis came from the SR latch, in two ways
+----------------------------------------------
+
+The system bench takes 2.5 CPU-minutes a run, so we wrote a short bench for the trip point
+alone (bench/hysteresis.sp). Three cycles at the test level plus or minus 5 mV set the last
+decision, the fourth samples the level, and twelve bisection steps find the trip point after a
+0 and after a 1. With the first-cut latch and SR latch,
+``signoff sim signoff/kunslicer.toml hysteresis --corner slow_cold --samples 0`` gave
+1.86 mV (+1.01 mV after a 0, -0.84 mV after a 1), and the same at fast_cold gave -0.96 mV. Both
+agree with the system bench.
+
+To find the cause we copied those runs twice and read the decision from the latch outputs
+just before the clock falls (3.95 ns) instead of from q:
+
+============================================  ==========  ==========
+Copy of the hysteresis run                    slow_cold   fast_cold
+============================================  ==========  ==========
+SR latch in place, decision read at q         1.86 mV     -0.96 mV
+SR latch in place, latch outputs read         -0.33 mV    not run
+SR latch replaced by 2.5 fF on each output    0.03 mV     0.01 mV
+============================================  ==========  ==========
+
+The latch itself keeps no memory, so both parts come from the SR latch. Its q pull-up PMOS
+was gated by the latch output directly and turned on during the common-mode fall, with its
+drain at q or qb. That load depends on the state held and favours a change of decision, which
+is the whole effect at fast_cold. At slow_cold a larger part has the other sign. Near the trip
+point the latch had not decided when the clock fell, so the SR latch kept its last state. A
+probe at +0.3 mV after a 0 showed both latch outputs still at 0.48 V, 9 mV apart, when the clock
+fell.
+
+Fix: the SR latch's inputs are one inverter each, reset low in every precharge, and the q
+pull-up is gated through a second inverter (kunslicer_sr). The faster latch of the next
+section shortens the late decisions. The figures after the fix are in doc/margins.rst.
+
+Latch too slow for its layout
+-----------------------------
+
+``signoff sim signoff/kunslicer.toml delay --corner slow_hot,slow_hot_lowres -j 2`` was the
+command for every step below. Each step is an edit of the two netlists.
+
+=================================================================  ==========  ===============
+Step                                                               slow_hot    slow_hot_lowres
+=================================================================  ==========  ===============
+first cut                                                          405.5 ps    418.9 ps
+SR latch inputs through inverters, first-cut latch                 450.2 ps    not run
+same, SR keepers at 0.3/0.8 um (drawable width)                    482.7 ps    493.2 ps
+keepers at 0.3/0.4 um                                              463.9 ps    474.5 ps
+cross-coupled NMOS 3 um, PMOS 1.2 um, tail 8 um                    449.5 ps    433.3 ps
+same, PMOS 2.4 um                                                  465.1 ps    441.1 ps
+SR drivers 1.6/1.0 um, inverters 0.8/0.4 um, keepers 0.3/0.13 um   435.6 ps    411.6 ps
+input pair 6 um, tail 12 um                                        392.4 ps    381.3 ps
+input pair 8 um, tail 16 um, NMOS 2 um at l=0.13 um, PMOS 1.2 um   365.8 ps    367.7 ps
+input pair 6 um, SR drivers 2.4/1.2 um, inverters 1.6/0.5 um       365.4 ps    365.9 ps
+cross-coupled NMOS 3 um at l=0.18 um, PMOS 0.8 um                  349.1 ps    343.5 ps
+precharge widened (next section), final                            353.5 ps    344.4 ps
+=================================================================  ==========  ===============
+
+The first SR step cost a stage on the rising edge, and the keepers' gates at 0.3 um loaded q
+and qb, so the latch had to gain about 100 ps. Wider cross-coupled devices alone did little,
+and a wider PMOS pair slowed the common-mode fall. The input pair set the pace. A 6 um pair
+with a 12 um tail pulls the outputs down sooner, and regeneration starts earlier. The 8 um pair
+was faster still but gave 3.4 mV of kickback at fast_cold
+(``signoff sim signoff/kunslicer.toml kickback --corner fast_cold``), against 2.1 mV for 6 um.
+The cross-coupled NMOS at l=0.18 um beat both l=0.13 um and l=0.25 um. The SR latch's input
+inverters have a high threshold (PMOS 1.6 um, NMOS 0.5 um), so they switch early in the loser's
+fall.
+
+Latch not reset in the 2 GHz low phase after widening
+-----------------------------------------------------
+
+Seen in a copy of ``signoff sim signoff/kunslicer.toml delay2g --corner typ`` with the latch
+outputs saved. With the widened latch and the first-cut precharge (0.6 um outputs, 0.4 um
+internal nodes, 0.6 um equaliser) the outputs were still 24 mV apart, the last loser lower,
+60 ps before the next rising edge. The delay2g figure (190.8 ps) hid this because the input
+changes sign every cycle.
+
+Fix: precharge PMOS at 1 um on the outputs and 0.6 um on the internal nodes, and the equaliser
+at 1.2 um. The same copy then left 0.61 mV. Wider precharge (1.2, 0.8 and 2 um) left 0.06 mV
+but cost 4 ps more at slow_hot.

@@ -4,17 +4,17 @@
 * Each latch output drives one inverter and nothing else. The inverter is reset
 * low in every precharge, so the latch sees the same load whatever the SR latch
 * holds. A PMOS gated by the latch output itself, as in the first cut, conducts
-* during the common-mode dip with its drain at q or qb, and that state-dependent
+* during the common-mode fall with its drain at q or qb, and that state-dependent
 * load moved the trip point with the last decision.
-* q rises one stage later than it falls, through the pull-up driver.
+* q and qb rise one stage later than they fall, through the pull-up drivers.
 
 * input inverters
 * The threshold is high, so that the inverter switches early in the loser's
-* fall, yet it stays below the winner's common-mode dip in the latch.
-XMsp s s_n vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 $ threshold near 0.55 V at 1.08 V
-XMsn s s_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ threshold near 0.55 V at 1.08 V
-XMrp r r_n vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 $ threshold near 0.55 V at 1.08 V
-XMrn r r_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ threshold near 0.55 V at 1.08 V
+* fall, yet it stays above the winner's lowest point in the latch.
+XMsp s s_n vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 $ high threshold
+XMsn s s_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ high threshold
+XMrp r r_n vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 $ high threshold
+XMrn r r_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ high threshold
 
 * pull-up drivers
 XMup s_up s vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ rises only in precharge
@@ -31,10 +31,10 @@ XMbp qb r_up vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 $ mirror of q
 XMbn qb s vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 $ mirror of q
 
 * keepers
-XMkqp q qb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ holds through precharge, a longer gate loads q
-XMkqn q qb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ holds through precharge, a longer gate loads q
-XMkbp qb q vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ holds through precharge, a longer gate loads qb
-XMkbn qb q vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ holds through precharge, a longer gate loads qb
+XMkqp q qb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ holds through precharge; a longer gate loads qb
+XMkqn q qb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ holds through precharge; a longer gate loads qb
+XMkbp qb q vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ holds through precharge; a longer gate loads q
+XMkbn qb q vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ holds through precharge; a longer gate loads q
 
 * wire loads
 XCq q vss cparasitic c=1f
