@@ -180,3 +180,40 @@ changes sign every cycle.
 Fix: precharge PMOS at 1 um on the outputs and 0.6 um on the internal nodes, and the equaliser
 at 1.2 um. The same copy then left 0.61 mV. Wider precharge (1.2, 0.8 and 2 um) left 0.06 mV
 but cost 4 ps more at slow_hot.
+
+Hysteresis at slow_cold still near 1 mV
+---------------------------------------
+
+Not met. After the SR latch and latch changes above,
+``signoff sim signoff/kunslicer.toml hysteresis --corner slow_cold --samples 0`` gives 0.99 mV,
+against +-0.5 mV. The other four corners are within 0.25 mV (doc/margins.rst).
+
+Cause: at -20 C and 1.08 V the latch regenerates slowly near its balance point. Both outputs
+settle at 0.45 to 0.5 V, where the cross-coupled PMOS have little overdrive and the NMOS are
+below threshold, and their difference grows by e in 130 to 150 ps. At 0.6 mV, a copy of the
+bench run with the latch outputs saved showed them 100 mV apart when the clock fell, and the SR
+latch kept its last state. The trip point therefore moves towards the last decision by about
+0.5 mV on each side.
+
+Attempts, each an edit of the latch or SR netlist, with the hysteresis bench at slow_cold and
+the delay bench at slow_hot:
+
+===========================================================  ==========  ==========
+Change                                                       Hysteresis  Delay
+===========================================================  ==========  ==========
+none (before the precharge was widened)                      1.04 mV     349.1 ps
+tail 4 um, cross-coupled PMOS 1.6 um                         1.19 mV     377.7 ps
+cross-coupled PMOS at l=0.25 um                              1.19 mV     361.0 ps
+SR input inverters 1.0/0.5 um, lower threshold               1.28 mV     368.8 ps
+none (final)                                                 0.99 mV     353.5 ps
+final, cross-coupled PMOS 2.4 um (ng=4)                      0.82 mV     365.0 ps
+final, cross-coupled NMOS at l=0.25 um                       0.65 mV     362.3 ps
+final, cross-coupled NMOS at l=0.22 um                       0.74 mV     356.9 ps
+===========================================================  ==========  ==========
+
+A longer cross-coupled NMOS helps, because the reverse short-channel effect gives it more
+current below threshold, but every change that moved the hysteresis towards 0.5 mV also pushed
+the slow_hot delay past its 360 ps pass mark. The l=0.22 um pair (347.9 ps at
+slow_hot_lowres) is the best trade found and is not taken yet, since it was not run through
+the other benches. Reaching +-0.5 mV needs more gain at the latch's balance point at slow_cold,
+for example a latch whose regeneration does not rely on PMOS below threshold.

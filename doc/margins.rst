@@ -68,11 +68,12 @@ slow_hot_lowres  344.4 ps    0.399 mW    0.60 mV
 The first cut gave 405.5 ps at slow_hot, 418.9 ps at slow_hot_lowres, 0.41 mW at typ and
 0.97 mV of kickback at fast_cold. At 2 GS/s,
 ``signoff sim signoff/kunslicer.toml delay2g --corner typ`` gives 192.6 ps (229.6 ps before).
-The latch outputs are 0.61 mV apart 60 ps before the next rising edge in that run.
+In a copy of that run with the latch outputs saved, they are 0.61 mV apart 60 ps before the
+next rising edge.
 
-At 2 GS/s the slow corners cannot work, since the decision takes longer than the 250 ps high
-phase. ``signoff sim signoff/kunslicer.toml delay2g --corner slow_hot`` finds no q edge after
-the clock edge at 3.14 ns. The delay2g row is held at typ only.
+The delay2g row is held at typ only. The same bench at slow_hot
+(``signoff sim signoff/kunslicer.toml delay2g --corner slow_hot``) gives 345.1 ps, with q
+following the input in every cycle.
 
 Doubled wire loads
 ------------------
@@ -99,3 +100,28 @@ Hysteresis is the trip point after a 0 minus the trip point after a 1. bench/hys
 finds both by bisection, one cycle after three cycles of the test level plus or minus 5 mV,
 without calibration. The system bench reports it as hysteresis_mv from its two staircases,
 after calibration.
+
+==========================================  ========  =========  ========  =========  ===============
+Run                                         typ       slow_cold  slow_hot  fast_cold  slow_hot_lowres
+==========================================  ========  =========  ========  =========  ===============
+hysteresis bench, first cut                 not run   1.86 mV    not run   -0.96 mV   not run
+hysteresis bench, now                       0.02 mV   0.99 mV    0.16 mV   0.01 mV    0.22 mV
+system bench, first cut (CI run, 6 seeds)   -0.6 to   1.0 to     not run   -1.0 to    not run
+                                            -0.5 mV   1.7 mV               -0.8 mV
+system bench, now (2 seeds)                 not run   0.8 and    not run   0 and 0    not run
+                                                      1.2 mV
+==========================================  ========  =========  ========  =========  ===============
+
+The bench rows come from
+``signoff sim signoff/kunslicer.toml hysteresis --corner typ,slow_cold,slow_hot,fast_cold,slow_hot_lowres --samples 0 -j 2``
+and the system rows from
+``signoff sim signoff/kunslicer.toml system --corner slow_cold --samples 2 -j 2`` and the same at
+fast_cold, after ``make all``. The first-cut system figures are those of the CI run named in the
+README. In the system runs PRBS-7 had no error, and the residual offset was -0.85 and -0.65 mV at
+slow_cold and -0.45 and -0.05 mV at fast_cold.
+
+The state-dependent load is gone, which was the whole hysteresis at fast_cold. At slow_cold
+about 1 mV remains and is out of the +-0.5 mV target. It comes from decisions that are not
+complete when the clock falls. Within about 0.5 mV of the trip point, the latch outputs are still
+near 0.45 to 0.5 V and 100 mV apart at the falling edge, and the SR latch keeps its last state.
+The attempts to shorten that window are recorded in doc/failures.rst.
