@@ -12,8 +12,9 @@ Design
 The input pair sets how fast the latch outputs fall, so it was widened to 6 um with a 12 um
 tail. Regeneration starts sooner, and the 5 mV decision at slow_hot reaches q about 50 ps
 earlier. A wider pair would be faster still, but its kickback grows with it. The cross-coupled
-NMOS are at l=0.18 um, where the kit's reverse short-channel effect gives the most current per
-unit of gate load near threshold. The precharge devices and the equaliser were widened with the
+NMOS are at l=0.18 um, which gave a shorter delay than 0.13, 0.22 and 0.25 um. Near threshold
+the kit's reverse short-channel effect gives the longer device more current, and above 0.18 um
+its gate load costs more than that gains. The precharge devices and the equaliser were widened with the
 latch, so that the outputs are still reset within the 250 ps low phase at 2 GS/s.
 
 Each latch output drives one inverter in the SR latch and nothing else. The inverter is reset
@@ -24,17 +25,17 @@ for that stage.
 
 Latch devices (kunslicer_latch):
 
-=========  =================  =======  =======  ====  ===================
-Device     Role               W (um)   L (um)   ng    Finger width (um)
-=========  =================  =======  =======  ====  ===================
-XMtail     clocked tail       12       0.13     6     2
-XM1, XM2   input pair         6        0.13     4     1.5
-XM3, XM4   cross-coupled NMOS 3        0.18     2     1.5
-XM5, XM6   cross-coupled PMOS 0.8      0.13     2     0.4
-XM7, XM8   output precharge   1        0.13     1     1
-XM9, XM10  internal precharge 0.6      0.13     1     0.6
-XM11       equaliser          1.2      0.13     1     1.2
-=========  =================  =======  =======  ====  ===================
+=========  ==================  ======  ======  ==  =================
+Device     Role                W (um)  L (um)  ng  Finger width (um)
+=========  ==================  ======  ======  ==  =================
+XMtail     clocked tail        12      0.13    6   2
+XM1, XM2   input pair          6       0.13    4   1.5
+XM3, XM4   cross-coupled NMOS  3       0.18    2   1.5
+XM5, XM6   cross-coupled PMOS  0.8     0.13    2   0.4
+XM7, XM8   output precharge    1       0.13    1   1
+XM9, XM10  internal precharge  0.6     0.13    1   0.6
+XM11       equaliser           1.2     0.13    1   1.2
+=========  ==================  ======  ======  ==  =================
 
 SR latch devices (kunslicer_sr):
 
@@ -125,3 +126,8 @@ about 1 mV remains and is out of the +-0.5 mV target. It comes from decisions th
 complete when the clock falls. Within about 0.5 mV of the trip point, the latch outputs are still
 near 0.45 to 0.5 V and 100 mV apart at the falling edge, and the SR latch keeps its last state.
 The attempts to shorten that window are recorded in doc/failures.rst.
+
+The SR latch's input inverters switch at a high threshold, and at fast_cold the winner's lowest
+point comes close to it. In a copy of the fast_cold delay run with the SR latch's nodes saved,
+the winner fell to 0.62 V and the other inverter's output rose to 0.49 V for a moment, without
+moving q. That margin should be checked again on the extracted latch.

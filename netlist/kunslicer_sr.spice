@@ -10,7 +10,7 @@
 
 * input inverters
 * The threshold is high, so that the inverter switches early in the loser's
-* fall, yet it stays above the winner's lowest point in the latch.
+* fall, yet it stays below the winner's lowest point in the latch.
 XMsp s s_n vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 $ high threshold
 XMsn s s_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ high threshold
 XMrp r r_n vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 $ high threshold
