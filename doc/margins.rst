@@ -129,5 +129,5 @@ The attempts to shorten that window are recorded in doc/failures.rst.
 
 The SR latch's input inverters switch at a high threshold, and at fast_cold the winner's lowest
 point comes close to it. In a copy of the fast_cold delay run with the SR latch's nodes saved,
-the winner fell to 0.62 V and the other inverter's output rose to 0.49 V for a moment, without
+the winner fell to 0.64 V and the other inverter's output rose to 0.44 V for a moment, without
 moving q. That margin should be checked again on the extracted latch.
