@@ -67,7 +67,9 @@ slow_hot_lowres  344.4 ps    0.399 mW    0.60 mV
 ===============  ==========  ==========  ==========
 
 The first cut gave 405.5 ps at slow_hot, 418.9 ps at slow_hot_lowres, 0.41 mW at typ and
-0.97 mV of kickback at fast_cold. At 2 GS/s,
+0.97 mV of kickback at fast_cold. The input capacitance did not grow with the latch pair:
+``signoff sim signoff/kunslicer.toml cin --corner typ,slow_cold,slow_hot,fast_cold,slow_hot_lowres -j 2``
+gives 27.7 to 29.5 fF, the most at fast_cold. At 2 GS/s,
 ``signoff sim signoff/kunslicer.toml delay2g --corner typ`` gives 192.6 ps (229.6 ps before).
 In a copy of that run with the latch outputs saved, they are 0.61 mV apart 60 ps before the
 next rising edge.
