@@ -13,7 +13,7 @@ CAL_TB     := tb/kunslicer_cal_tb.sv
 CAL_TB_DIR := $(RTL_BUILD)/tb
 CAL_TB_BIN := $(CAL_TB_DIR)/Vkunslicer_cal_tb
 
-.PHONY: all cosim lint-rtl test-rtl clean-rtl test test-py system stimulus layout layout-png rulecheck
+.PHONY: all cosim lint-rtl test-rtl clean-rtl test test-py system stimulus layout layout-png rulecheck doubled-loads
 
 all: cosim layout
 
@@ -86,3 +86,7 @@ layout-png: layout
 # the kit's LU.b and wide-metal spacing rules, measured by our own script
 rulecheck: layout $(PYTHON)
 	$(PYTHON) layout/rulecheck.py $(LAYOUT_GDS)
+
+# Delay margin for layout: every wire load doubled, slow corners
+doubled-loads:
+	bench/doubled_loads.sh
