@@ -13,7 +13,7 @@ CAL_TB     := tb/kunslicer_cal_tb.sv
 CAL_TB_DIR := $(RTL_BUILD)/tb
 CAL_TB_BIN := $(CAL_TB_DIR)/Vkunslicer_cal_tb
 
-.PHONY: all cosim lint-rtl test-rtl clean-rtl test test-py system stimulus
+.PHONY: all cosim lint-rtl test-rtl clean-rtl test test-py system stimulus headroom crossings
 
 all: cosim
 
@@ -65,3 +65,21 @@ test: test-py test-rtl
 # The main job: calibration and PRBS-7 at the typical corner
 system: cosim
 	$(SIGNOFF) sim $(CONFIG) system --corner typ -j $(JOBS)
+
+# Crossings of the corners, outside CI
+CROSSINGS  := bench/crossings.toml
+CROSSING_CORNERS := ff_hot_low fs_hot_low sf_hot_low ss_cold_high ff_highres ss_lowres_cold tt_vcm_low tt_vcm_high
+HEADROOM_RUNS := $(BUILD)/signoff/kunslicer-crossings.sim.headroom/spec/headroom
+
+# VDS against VDSAT at codes 0, 31 and 63, every corner and crossing; fails below 50 mV
+headroom:
+	$(SIGNOFF) sim $(CROSSINGS) headroom --samples 0 -j $(JOBS)
+	python3 bench/headroom.py $(CROSSINGS) $(HEADROOM_RUNS)
+
+# delay, trim and the system bench at each crossing, 2 mismatch samples
+crossings: cosim
+	for corner in $(CROSSING_CORNERS); do \
+		$(SIGNOFF) sim $(CROSSINGS) delay --corner $$corner --samples 2 -j $(JOBS) || exit 1; \
+		$(SIGNOFF) sim $(CROSSINGS) trim --corner $$corner --samples 2 -j $(JOBS) || exit 1; \
+		$(SIGNOFF) sim $(CROSSINGS) system --corner $$corner --samples 2 -j $(JOBS) || exit 1; \
+	done
