@@ -76,10 +76,11 @@ headroom:
 	$(SIGNOFF) sim $(CROSSINGS) headroom --samples 0 -j $(JOBS)
 	python3 bench/headroom.py $(CROSSINGS) $(HEADROOM_RUNS)
 
-# delay, trim and the system bench at each crossing, 2 mismatch samples
+# delay without mismatch, as its row; trim and the system bench with 2 mismatch samples.
+# A mismatch sample of the delay bench runs untrimmed, and its offset can beat the 5 mV drive.
 crossings: cosim
 	for corner in $(CROSSING_CORNERS); do \
-		$(SIGNOFF) sim $(CROSSINGS) delay --corner $$corner --samples 2 -j $(JOBS) || exit 1; \
+		$(SIGNOFF) sim $(CROSSINGS) delay --corner $$corner --samples 0 -j $(JOBS) || exit 1; \
 		$(SIGNOFF) sim $(CROSSINGS) trim --corner $$corner --samples 2 -j $(JOBS) || exit 1; \
 		$(SIGNOFF) sim $(CROSSINGS) system --corner $$corner --samples 2 -j $(JOBS) || exit 1; \
 	done

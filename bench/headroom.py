@@ -45,6 +45,7 @@ def main(config, runs):
             sys.exit(f"{log}: no operating point printed")
         print(f"corner {corner}: VDS / VDSAT / VDS - VDSAT in mV at codes 0, 31, 63")
         worst = (float("inf"), "", "")
+        worst_dac = float("inf")
         for (block, device), entry in devices.items():
             cells = []
             for code in CODES:
@@ -52,21 +53,24 @@ def main(config, runs):
                 cells.append(f"{vds * 1e3:6.0f} {vdss * 1e3:4.0f} {vsat * 1e3:6.1f}")
                 if entry["role"] == "held" and vsat * 1e3 < worst[0]:
                     worst = (vsat * 1e3, device, code)
+                if entry["role"] == "held" and block == "trimdac":
+                    worst_dac = min(worst_dac, vsat * 1e3)
             mark = "" if entry["role"] == "held" else "  (switch, not held)"
             print(f"  {block:8s} {device:9s}" + " |".join(cells) + mark)
         for code in CODES:
             out_cm, tail, casc = nodes[code]
             print(f"  code {code:>2s}: output common mode {out_cm:.3f} V, tail {tail:.3f} V, "
                   f"cascode gate {casc:.3f} V")
-        print(f"  smallest held margin {worst[0]:.1f} mV ({worst[1]}, code {worst[2]})")
+        print(f"  smallest held margin {worst[0]:.1f} mV ({worst[1]}, code {worst[2]}), "
+              f"DAC sources {worst_dac:.1f} mV")
         print()
-        summary.append((corner, worst))
+        summary.append((corner, worst, worst_dac))
     if not summary:
         sys.exit(f"{runs}: no runs of the headroom bench")
-    print("smallest held margin per corner")
-    for corner, (margin, device, code) in summary:
-        print(f"  {corner:16s} {margin:6.1f} mV  {device}, code {code}")
-    smallest = min(margin for _, (margin, _, _) in summary)
+    print("smallest held margin per corner, and that of the DAC sources")
+    for corner, (margin, device, code), margin_dac in summary:
+        print(f"  {corner:16s} {margin:6.1f} mV  {device}, code {code:2s}   DAC {margin_dac:6.1f} mV")
+    smallest = min(margin for _, (margin, _, _), _ in summary)
     print(f"smallest held margin = {smallest:.1f} mV")
     return 0 if smallest >= 50 else 1
 

@@ -100,3 +100,65 @@ alter for each code, and an ``.ic`` holds q = 0 and qb = vdd for the operating p
 0 decision, and releases them for the transient.
 ``signoff sim signoff/kunslicer.toml trim --corner typ --samples 2`` then ran with no failed
 stepping at all.
+
+Cascode gate followed the supply
+--------------------------------
+
+Seen in ``make headroom JOBS=2`` on the first netlists: the cascode gate sat 64 to 108 mV below
+vdd at every corner and moved 14 mV between vcm 0.65 V and 0.75 V at typ, so the cascodes ran
+out of VDS at the hot, low-supply crossings (ff_hot_low -64.4 mV, fs_hot_low -27.4 mV, the
+cascode at code 63) while the pair kept 190 mV or more at the cold corners.
+
+Cause: the replica chain (xrfeed, xmrep, xrshift) is a divider from vdd to the tail node. With
+the shift resistor at 46 um against a 14 um feed, about three quarters of the chain lies below
+the gate, so the gate followed vdd.
+
+Fix: xrshift at 5 um. The gate then sits one replica VGS and a small drop above the tail node,
+and moves 40 mV for 77 mV of tail node at typ. In the same run set, ff_hot_low went to -4 mV and
+slow_hot fell from 20 to -9 mV, because the pair at slow_hot now got less VDS.
+
+Tail at its VDSAT floor at the slow corners
+-------------------------------------------
+
+Seen in ``make headroom JOBS=2``: the tail had 22.2 mV at slow_cold and 17.5 mV at
+slow_hot_lowres (both at vcm 0.65 V). Doubling the tail and its reference (xmtail 200 um, xmref
+60 um) gained only 9 mV (31.3 mV at slow_cold), because its VDSAT was already near the weak
+inversion floor (110 mV to 101 mV at -20 C).
+
+Fix: the tail node was raised instead. The input pair went from 9 um to 12 um, which lowers its
+VGS, and the tail then has 52.4 mV at slow_cold and 52.6 mV at slow_hot_lowres. The wider pair
+raised the gain and cin (37.5 fF at fast_cold,
+``signoff sim signoff/kunslicer.toml cin``), so the loads went to 13.1 um (3.4 kohm) and the
+DAC mirror (xmpout) to 2.1 um to keep the gain near 3 and the trim reach.
+
+Headroom at 85 C and 1.08 V not met
+-----------------------------------
+
+The 50 mV mark is still missed at slow_hot (5.6 mV, the pair at code 63) and at the crossings
+ff_hot_low (-1.3 mV, the cascode at code 63), fs_hot_low (20.4 mV) and sf_hot_low (36.3 mV), in
+``make headroom JOBS=2`` on the present netlists. Three attempts were recorded:
+
+1. Tail twice as wide (above): slow_cold 22.2 to 31.3 mV, no help at 85 C.
+2. Shift resistor from 46 um to 5 um (above): ff_hot_low -64.4 to -4 mV, slow_hot 30.6 to
+   -9 mV.
+3. Pair 12 um, cascodes 8 um to 10 um, loads 13.1 um: worst -1.3 mV (ff_hot_low) and 5.6 mV
+   (slow_hot), every other corner and crossing at 20 mV or more.
+
+A sweep of the bias chain around attempt 3 (feed 10 um to 20 um, shift 4 um to 10 um, replica
+0.6 um to 1.5 um wide) only traded slow_hot against ff_hot_low. The best worst case was 7 mV,
+with the gain down to 2.81 at typ. At ff_hot_low, code 63, the pair and the cascode together get
+380 mV against 374 mV of VDSAT, so 100 mV more room below the outputs is needed there. That
+needs a smaller tail node (a larger pair VGS, which fails the slow_cold tail), a higher output
+common mode (less gain) or lower VDSAT (wider cascodes, which take the slow_cold bandwidth below
+1.5 GHz: 1.48 GHz with 12 um cascodes). It is left open, with these figures.
+
+Delay bench with mismatch at a crossing
+---------------------------------------
+
+Seen in ``make crossings CROSSING_CORNERS=ff_hot_low JOBS=2``, first version: the delay bench
+with ``--samples 2`` lost sample 1 ("q moves 0 times after the clock edge"). The delay bench
+runs at trim code 31 without calibration, so a sample whose untrimmed offset is larger than the
+5 mV drive never toggles q. The trim bench at the same crossing gave sample 1 an untrimmed
+offset of -5.57 mV. The delay row has no samples.
+
+Fix: make crossings runs the delay bench without mismatch, and trim and system with 2 samples.
