@@ -2,8 +2,8 @@ Preamplifier headroom
 =====================
 
 The preamplifier is a stack of three NMOS under each rppd load: the tail source (xmtail), the
-input device (xmin_p, xmin_n) and the cascode (xmcas_p, xmcas_n). Below the lower output there
-is 0.70 to 0.75 V at 1.08 V, and the three devices share it. The tail node sits one pair VGS
+input device (xmin_p, xmin_n) and the cascode (xmcas_p, xmcas_n). At 1.08 V there is 0.70 to
+0.80 V below the lower output, and the three devices share it. The tail node sits one pair VGS
 below the input common mode, so the tail gets whatever vcm leaves it. The cascode gate decides
 how the rest is split between the pair and the cascode.
 
@@ -13,12 +13,12 @@ sits one replica VGS and a small resistor drop above the tail node, so the pair 
 when vcm moves. The chain is a resistor divider from vdd as well, and the longer the shift
 resistor is against the feed, the more casc follows the supply. With the first sizes (shift
 46 um, feed 14 um) casc moved 14 mV for 100 mV of vcm at typ. With a 5 um shift it moves
-40 mV for 77 mV of tail node (typ, vcm 0.65 V to 0.75 V), and casc sits 90 to 280 mV below vdd
-instead of 64 to 108 mV.
+40 mV for the same 100 mV of vcm (the tail node moves 77 mV), and casc sits 130 to 280 mV below
+vdd instead of 64 to 108 mV.
 
 The trim DAC hangs on the same outputs. At codes 0 and 63 it steers all of its current into
-one side, so that output sits about 50 mV below the other, and its cascode loses that much
-VDS. The DAC sources themselves (xmsrc0 to xmsrc5, the half unit xmsrch) and the nbias mirror
+one side, so that output sits about 90 mV below the other (45 mV below the common mode), and
+its cascode loses that much VDS. The DAC sources themselves (xmsrc0 to xmsrc5, the half unit xmsrch) and the nbias mirror
 have 220 mV or more everywhere.
 
 Devices
@@ -328,13 +328,72 @@ at -20 C and ff at 85 C.
 Note that the replica current is taken from the tail, and it grows with vdd - casc. At
 ss_cold_high (1.32 V) the gain drops to 2.59 for that reason.
 
+Other rows after the re-bias
+----------------------------
+
+Each figure is the worst over the corners that the command ran, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 22 18 36
+
+   * - Row
+     - Before (CI run of 53bbf45)
+     - After
+     - Command
+   * - cin
+     - 29.5 fF, fast_cold
+     - 37.5 fF, fast_cold
+     - ``signoff sim signoff/kunslicer.toml cin``
+   * - kickback
+     - 0.97 mV, fast_cold
+     - 0.93 mV, fast_cold
+     - ``signoff sim signoff/kunslicer.toml kickback``
+   * - noise (stretch)
+     - 0.585 mV rms, slow_hot
+     - 0.647 mV rms, slow_hot_lowres (0.677 before, same command on 104d992)
+     - ``signoff sim signoff/kunslicer.toml noise``
+   * - trim_range, 2 samples
+     - 23.54 mV, slow_cold (12 samples)
+     - 24.60 mV slow_cold, 30.50 mV fast_cold, 30.38 mV slow_hot, 30.69 mV typ, 31.86 mV
+       slow_hot_lowres
+     - ``signoff sim signoff/kunslicer.toml trim --corner CORNER --samples 2``
+   * - trim_sigmas, 2 samples
+     - 0.157, slow_cold (12 samples)
+     - 0.158, slow_cold
+     - the same
+   * - delay
+     - 405.5 ps, slow_hot
+     - 417.9 ps slow_hot_lowres, 398.7 ps slow_hot
+     - ``signoff sim signoff/kunslicer.toml delay``
+
+The wider pair uses 8 fF of the input capacitance room, so 2.5 fF is left at fast_cold for
+the layout's wiring.
+
 Output of the last run
 ----------------------
 
-``make headroom JOBS=2``, present netlists:
+``make headroom JOBS=2`` on the present netlists. It exits non-zero, since the mark is missed
+at the corners named above.
 
 ::
 
+    signoff sim bench/crossings.toml headroom --samples 0 -j 2
+    headroom typ: bandwidth=1.6403e+09, margin_mv=119.55, gain=2.962, bandwidth_ghz=1.6403, out_cm=0.92392
+    headroom slow_cold: bandwidth=1.5427e+09, margin_mv=52.362, gain=3.0997, bandwidth_ghz=1.5427, out_cm=0.84269
+    headroom slow_hot: bandwidth=1.472e+09, margin_mv=5.623, gain=2.8436, bandwidth_ghz=1.472, out_cm=0.75897
+    headroom fast_cold: bandwidth=1.7999e+09, margin_mv=164.4, gain=3.1174, bandwidth_ghz=1.7999, out_cm=1.0534
+    headroom slow_hot_lowres: bandwidth=1.7002e+09, margin_mv=52.622, gain=2.2364, bandwidth_ghz=1.7002, out_cm=0.84783
+    headroom ff_hot_low: bandwidth=1.514e+09, margin_mv=-1.2724, gain=2.8844, bandwidth_ghz=1.514, out_cm=0.74186
+    headroom fs_hot_low: bandwidth=1.5539e+09, margin_mv=20.358, gain=2.8126, bandwidth_ghz=1.5539, out_cm=0.75947
+    headroom sf_hot_low: bandwidth=1.5944e+09, margin_mv=36.322, gain=2.6525, bandwidth_ghz=1.5944, out_cm=0.78726
+    headroom ss_cold_high: bandwidth=1.6954e+09, margin_mv=66.32, gain=2.5906, bandwidth_ghz=1.6954, out_cm=1.117
+    headroom ff_highres: bandwidth=1.5167e+09, margin_mv=145.73, gain=3.8527, bandwidth_ghz=1.5167, out_cm=0.98788
+    headroom ss_lowres_cold: bandwidth=1.8204e+09, margin_mv=54.336, gain=2.5149, bandwidth_ghz=1.8204, out_cm=0.88877
+    headroom tt_vcm_low: bandwidth=1.6442e+09, margin_mv=96.886, gain=2.8205, bandwidth_ghz=1.6442, out_cm=0.94117
+    headroom tt_vcm_high: bandwidth=1.6349e+09, margin_mv=89.066, gain=3.0894, bandwidth_ghz=1.6349, out_cm=0.90673
+    Not a sign-off. Schematic of sg13g2_buf_4, sg13g2_dfrbpq_1, kunslicer_preamp, kunslicer_trimdac, kunslicer_latch and 1 more; runs in build/signoff/kunslicer-crossings.sim.headroom/spec
+    python3 bench/headroom.py bench/crossings.toml build/signoff/kunslicer-crossings.sim.headroom/spec/headroom
     corner typ: VDS / VDSAT / VDS - VDSAT in mV at codes 0, 31, 63
       preamp   xmin_p      269  150  119.6 |   272  150  122.1 |   274  150  124.6
       preamp   xmin_n      274  150  124.6 |   272  150  122.2 |   269  150  119.5
@@ -1026,3 +1085,4 @@ Output of the last run
       tt_vcm_low         96.9 mV  xmtail, code 63   DAC  390.3 mV
       tt_vcm_high        89.1 mV  xmin_n, code 63   DAC  387.9 mV
     smallest held margin = -1.3 mV
+    make: *** [Makefile:77: headroom] Error 1
