@@ -24,7 +24,7 @@ vclk clk_src 0 0
 .control
 * held devices first, then the switches and inverters, which run in triode by design
 set held_preamp = ( xmin_p xmin_n xmcas_p xmcas_n xmtail xmref xmrep xmsplit xmnbias )
-set held_preamp_p = ( xmpdiode xmpout )
+set held_preamp_p = ( xmpdiode xmpout xmbleed_p xmbleed_n )
 set held_dac = ( xmsrc0 xmsrc1 xmsrc2 xmsrc3 xmsrc4 xmsrc5 xmsrch )
 set switch_dac = ( xmon0 xmoff0 xmin0 xmon1 xmoff1 xmin1 xmon2 xmoff2 xmin2 xmon3 xmoff3 xmin3 xmon4 xmoff4 xmin4 xmon5 xmoff5 xmin5 xmonh xmoffh xminh )
 set switch_dac_p = ( xmip0 xmip1 xmip2 xmip3 xmip4 xmip5 xmiph )

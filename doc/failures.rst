@@ -162,3 +162,57 @@ runs at trim code 31 without calibration, so a sample whose untrimmed offset is 
 offset of -5.57 mV. The delay row has no samples.
 
 Fix: make crossings runs the delay bench without mismatch, and trim and system with 2 samples.
+
+Current bleed at the outputs had no room
+----------------------------------------
+
+Seen in ``signoff sim bench/crossings.toml headroom --corner CORNER --samples 0 -j 2`` with two
+PMOS sources (4.72 um / 0.5 um / 2, mirrored from xmpdiode) from vdd into outp and outn, on the
+sizes of attempt 3: xmbleed_p had -4.4 mV at fast_cold and -1.9 mV at slow_cold (code 63), and
+the slow_cold bandwidth fell from 1.54 GHz to 1.42 GHz. The pair at slow_hot only went from
+5.6 mV to 8.5 mV.
+
+Cause: the bleed lifts the outputs to 220 to 280 mV below vdd at code 31, and at codes 0 and 63
+the higher output leaves its PMOS 158 to 175 mV of VDS against 160 to 177 mV of VDSAT. The
+drain capacitance lands on the outputs, which set the bandwidth. The room that the bleed gave
+went to the cascode, since casc follows the tail node and not the outputs.
+
+Fix: the bleed feeds the cascode sources (drain_n, drain_p) instead, where its drain has 0.5 V
+or more, and casc was raised (xrshift 11 um, xmrep 0.55 um) to pass the room on to the pair.
+
+Shorter input pair raised its VGS
+---------------------------------
+
+Seen in ``signoff sim signoff/kunslicer.toml cin --corner fast_cold --samples 0 -j 2`` and the
+headroom bench at slow_cold: a 12 um / 0.25 um pair, tried to keep the width with less gate
+area, gave 34.0 fF and left the tail 42.9 mV at slow_cold (53.1 mV with 0.3 um in the same
+netlist). The kit's reverse short-channel effect raises the threshold at 0.25 um. The pair went
+to 10 um / 0.3 um instead (32.5 fF).
+
+Narrower pair took the tail below the mark
+------------------------------------------
+
+Seen in the headroom bench at slow_cold with the pair at 10 um (for cin) and the tail at
+200 um: the tail had 41.9 mV, since the pair VGS rose. Fix: the tail at 165 um, so the pair
+carries less current. This costs about 9% of gain (2.82 at slow_cold).
+
+Bleed into the cascode sources cost bandwidth
+---------------------------------------------
+
+Seen in the headroom bench at slow_cold: with 9.44 um bleed devices (about 20 uA a side) the
+bandwidth fell to 1.41 GHz. With 5.9 um it was 1.507 GHz, and 1.563 GHz with the same devices
+turned off (gates at vdd), so the lower cascode current costs more than the drain
+capacitance. Fix: 5.9 um bleed devices, loads 0.5 um wide (7.2 um long) and cascodes at 8 um,
+which give 1.504 GHz in ``make headroom JOBS=2``.
+
+Headroom at 85 C and 1.08 V met with the bleed
+----------------------------------------------
+
+The shortfall of the previous section was closed in a fourth and fifth attempt, both recorded
+in doc/headroom.rst. Attempt 4 (bleed at the outputs) failed as described above. Attempt 5
+(bleed into the cascode sources, pair 10 um, tail 165 um, cascodes 8 um, loads 0.5 um / 7.2 um,
+casc raised, DAC unit 0.8 of the diode) meets the 50 mV mark at every corner and crossing in
+``make headroom JOBS=2``. The smallest margins are 51.8 mV (slow_cold, xmtail), 52.5 mV
+(slow_hot_lowres, xmtail), 53.1 mV (slow_hot, xmin_n) and 59.0 mV (ff_hot_low, xmcas_n). The
+schematic cin is 32.5 fF at fast_cold. The price is about 9% of gain and a 436.0 ps delay at
+slow_hot_lowres (417.9 ps before).
