@@ -441,6 +441,10 @@ Each figure is the worst over the corners that the command ran, on the schematic
      - 3.89 mV slow_cold, 4.43 mV fast_cold
      - 0.72 mV slow_cold, 0.85 mV fast_cold
      - the same
+   * - trim, 12 samples
+     - not run
+     - trim_range 22.25 mV, trim_sigmas 0.191, offset sigma 4.71 mV, all at slow_cold
+     - ``signoff sim signoff/kunslicer.toml trim --corner slow_cold --samples 12 -j 2``
    * - delay
      - 417.9 ps slow_hot_lowres, 398.7 ps slow_hot
      - 436.0 ps slow_hot_lowres, 403.6 ps slow_hot
@@ -448,7 +452,17 @@ Each figure is the worst over the corners that the command ran, on the schematic
 
 Note that two samples cannot show a 10% change in the offset sigma. The new devices also change
 the draws that each seed gives, so sample 1 went from -5.12 mV to 0.74 mV at slow_cold, which
-is a different draw and not an improvement. TRIM12
+is a different draw and not an improvement. The README gives 0.157 for trim_sigmas at
+slow_cold with 12 samples (CI run of 53bbf45, first netlists), against 0.191 here, which is
+within the scatter of 12 samples (about 20%) but points the same way as the estimate below.
+
+The kit's mismatch model gives the share of each change. The bleed devices have 2.2 mV / sqrt(WL)
+of threshold spread, 1.3 mV each, so their currents differ by about 0.16 uA (1 sigma), which is
+0.2 mV at the input at slow_cold. Against the pair's 3.2 mV this adds well under 1%. The
+narrower pair (3.0 um2 against 3.6 um2) and the narrower loads (3.6 um2 against 13.1 um2, about
+0.9 mV at the input against 0.5 mV) add more, and together the offset sigma of the
+preamplifier grows by about 11% by this estimate. The loads were kept narrow because the wider
+ones cost the bandwidth at slow_cold its last 2%.
 
 The noise rose by 14% at slow_hot_lowres, mostly because the gain fell there (2.24 to 2.04),
 and it stays under the 0.8 mV stretch mark.
