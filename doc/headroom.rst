@@ -449,6 +449,11 @@ Each figure is the worst over the corners that the command ran, on the schematic
      - 417.9 ps slow_hot_lowres, 398.7 ps slow_hot
      - 436.0 ps slow_hot_lowres, 403.6 ps slow_hot
      - ``signoff sim signoff/kunslicer.toml delay --corner CORNER --samples 0 -j 1``
+   * - delay at the crossings
+     - not run
+     - 429.6 ps ss_lowres_cold, 304.9 ps fs_hot_low, 299.8 ps sf_hot_low, 243 ps or less at
+       the other five
+     - ``signoff sim bench/crossings.toml delay --corner CORNER --samples 0 -j 2``
 
 Note that two samples cannot show a 10% change in the offset sigma. The new devices also change
 the draws that each seed gives, so sample 1 went from -5.12 mV to 0.74 mV at slow_cold, which
