@@ -1,5 +1,8 @@
 # kunslicer build targets
 
+SHELL      := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
 BUILD      := build
 RTL_BUILD  := $(BUILD)/rtl
 
@@ -13,7 +16,8 @@ CAL_TB     := tb/kunslicer_cal_tb.sv
 CAL_TB_DIR := $(RTL_BUILD)/tb
 CAL_TB_BIN := $(CAL_TB_DIR)/Vkunslicer_cal_tb
 
-.PHONY: all cosim lint-rtl test-rtl clean-rtl test test-py system stimulus layout layout-png rulecheck doubled-loads
+.PHONY: all cosim lint-rtl test-rtl clean-rtl test test-py system stimulus layout layout-png rulecheck doubled-loads \
+	headroom crossings
 
 all: cosim layout
 
@@ -90,3 +94,31 @@ rulecheck: layout $(PYTHON)
 # Delay margin for layout: every wire load doubled, slow corners
 doubled-loads:
 	bench/doubled_loads.sh
+
+# Crossings of the corners, outside CI
+CROSSINGS  := bench/crossings.toml
+CROSSING_CORNERS := ff_hot_low fs_hot_low sf_hot_low ss_cold_high ff_highres ss_lowres_cold tt_vcm_low tt_vcm_high
+HEADROOM_RUNS := $(BUILD)/signoff/kunslicer-crossings.sim.headroom/spec/headroom
+
+# VDS against VDSAT at codes 0, 31 and 63, every corner and crossing; fails below 50 mV
+headroom:
+	$(SIGNOFF) sim $(CROSSINGS) headroom --samples 0 -j $(JOBS)
+	python3 bench/headroom.py $(CROSSINGS) $(HEADROOM_RUNS)
+
+# delay without mismatch, as its row; trim and the system bench with 2 mismatch samples.
+# A mismatch sample of the delay bench runs untrimmed, and its offset can beat the 5 mV drive.
+# SIM_FLAGS=--schematic runs them before the drawn blocks are final.
+comma := ,
+empty :=
+space := $(empty) $(empty)
+CROSSING_LIST := $(subst $(space),$(comma),$(CROSSING_CORNERS))
+CROSSING_LOGS := $(BUILD)/crossings
+
+crossings: cosim
+	mkdir -p $(CROSSING_LOGS)
+	$(SIGNOFF) sim $(CROSSINGS) delay --corner $(CROSSING_LIST) --samples 0 $(SIM_FLAGS) -j $(JOBS) \
+		--out $(CROSSING_LOGS)/delay 2>&1 | tee $(CROSSING_LOGS)/delay.log
+	$(SIGNOFF) sim $(CROSSINGS) trim --corner $(CROSSING_LIST) --samples 2 $(SIM_FLAGS) -j $(JOBS) \
+		--out $(CROSSING_LOGS)/trim 2>&1 | tee $(CROSSING_LOGS)/trim.log
+	$(SIGNOFF) sim $(CROSSINGS) system --corner $(CROSSING_LIST) --samples 2 $(SIM_FLAGS) -j $(JOBS) \
+		--out $(CROSSING_LOGS)/system 2>&1 | tee $(CROSSING_LOGS)/system.log

@@ -180,7 +180,8 @@ agree with the system bench.
 To find the cause we copied those runs twice and read the decision from the latch outputs
 just before the clock falls (3.95 ns) instead of from q:
 
-============================================  ==========  ==========
+============================================  ==========  ===
+
 Copy of the hysteresis run                    slow_cold   fast_cold
 ============================================  ==========  ==========
 SR latch in place, decision read at q         1.86 mV     -0.96 mV
@@ -282,3 +283,119 @@ the slow_hot delay past its 360 ps pass mark. The l=0.22 um pair (347.9 ps at
 slow_hot_lowres) is the best trade found and is not taken yet, since it was not run through
 the other benches. Reaching +-0.5 mV needs more gain at the latch's balance point at slow_cold,
 for example a latch whose regeneration does not rely on PMOS below threshold.
+=======
+Cascode gate followed the supply
+--------------------------------
+
+Seen in ``make headroom JOBS=2`` on the first netlists: the cascode gate sat 64 to 108 mV below
+vdd at every corner and moved 14 mV between vcm 0.65 V and 0.75 V at typ, so the cascodes ran
+out of VDS at the hot, low-supply crossings (ff_hot_low -64.4 mV, fs_hot_low -27.4 mV, the
+cascode at code 63) while the pair kept 190 mV or more at the cold corners.
+
+Cause: the replica chain (xrfeed, xmrep, xrshift) is a divider from vdd to the tail node. With
+the shift resistor at 46 um against a 14 um feed, about three quarters of the chain lies below
+the gate, so the gate followed vdd.
+
+Fix: xrshift at 5 um. The gate then sits one replica VGS and a small drop above the tail node,
+and moves 40 mV for 77 mV of tail node at typ. In the same run set, ff_hot_low went to -4 mV and
+slow_hot fell from 20 to -9 mV, because the pair at slow_hot now got less VDS.
+
+Tail at its VDSAT floor at the slow corners
+-------------------------------------------
+
+Seen in ``make headroom JOBS=2``: the tail had 22.2 mV at slow_cold and 17.5 mV at
+slow_hot_lowres (both at vcm 0.65 V). Doubling the tail and its reference (xmtail 200 um, xmref
+60 um) gained only 9 mV (31.3 mV at slow_cold), because its VDSAT was already near the weak
+inversion floor (110 mV to 101 mV at -20 C).
+
+Fix: the tail node was raised instead. The input pair went from 9 um to 12 um, which lowers its
+VGS, and the tail then has 52.4 mV at slow_cold and 52.6 mV at slow_hot_lowres. The wider pair
+raised the gain and cin (37.5 fF at fast_cold,
+``signoff sim signoff/kunslicer.toml cin``), so the loads went to 13.1 um (3.4 kohm) and the
+DAC mirror (xmpout) to 2.1 um to keep the gain near 3 and the trim reach.
+
+Headroom at 85 C and 1.08 V not met
+-----------------------------------
+
+The 50 mV mark is still missed at slow_hot (5.6 mV, the pair at code 63) and at the crossings
+ff_hot_low (-1.3 mV, the cascode at code 63), fs_hot_low (20.4 mV) and sf_hot_low (36.3 mV), in
+``make headroom JOBS=2`` on the present netlists. Three attempts were recorded:
+
+1. Tail twice as wide (above): slow_cold 22.2 to 31.3 mV, no help at 85 C.
+2. Shift resistor from 46 um to 5 um (above): ff_hot_low -64.4 to -4 mV, slow_hot 30.6 to
+   -9 mV.
+3. Pair 12 um, cascodes 8 um to 10 um, loads 13.1 um: worst -1.3 mV (ff_hot_low) and 5.6 mV
+   (slow_hot), every other corner and crossing at 20 mV or more.
+
+A sweep of the bias chain around attempt 3 (feed 10 um to 20 um, shift 4 um to 10 um, replica
+0.6 um to 1.5 um wide) only traded slow_hot against ff_hot_low. The best worst case was 7 mV,
+with the gain down to 2.81 at typ. At ff_hot_low, code 63, the pair and the cascode together get
+380 mV against 374 mV of VDSAT, so 100 mV more room below the outputs is needed there. That
+needs a smaller tail node (a larger pair VGS, which fails the slow_cold tail), a higher output
+common mode (less gain) or lower VDSAT (wider cascodes, which take the slow_cold bandwidth below
+1.5 GHz: 1.48 GHz with 12 um cascodes). It is left open, with these figures.
+
+Delay bench with mismatch at a crossing
+---------------------------------------
+
+Seen in ``make crossings CROSSING_CORNERS=ff_hot_low JOBS=2``, first version: the delay bench
+with ``--samples 2`` lost sample 1 ("q moves 0 times after the clock edge"). The delay bench
+runs at trim code 31 without calibration, so a sample whose untrimmed offset is larger than the
+5 mV drive never toggles q. The trim bench at the same crossing gave sample 1 an untrimmed
+offset of -5.57 mV. The delay row has no samples.
+
+Fix: make crossings runs the delay bench without mismatch, and trim and system with 2 samples.
+
+Current bleed at the outputs had no room
+----------------------------------------
+
+Seen in ``signoff sim bench/crossings.toml headroom --corner CORNER --samples 0 -j 2`` with two
+PMOS sources (4.72 um / 0.5 um / 2, mirrored from xmpdiode) from vdd into outp and outn, on the
+sizes of attempt 3: xmbleed_p had -4.4 mV at fast_cold and -1.9 mV at slow_cold (code 63), and
+the slow_cold bandwidth fell from 1.54 GHz to 1.42 GHz. The pair at slow_hot only went from
+5.6 mV to 8.5 mV.
+
+Cause: the bleed lifts the outputs to 220 to 280 mV below vdd at code 31, and at codes 0 and 63
+the higher output leaves its PMOS 158 to 175 mV of VDS against 160 to 177 mV of VDSAT. The
+drain capacitance lands on the outputs, which set the bandwidth. The room that the bleed gave
+went to the cascode, since casc follows the tail node and not the outputs.
+
+Fix: the bleed feeds the cascode sources (drain_n, drain_p) instead, where its drain has 0.5 V
+or more, and casc was raised (xrshift 11 um, xmrep 0.55 um) to pass the room on to the pair.
+
+Shorter input pair raised its VGS
+---------------------------------
+
+Seen in ``signoff sim signoff/kunslicer.toml cin --corner fast_cold --samples 0 -j 2`` and the
+headroom bench at slow_cold: a 12 um / 0.25 um pair, tried to keep the width with less gate
+area, gave 34.0 fF and left the tail 42.9 mV at slow_cold (53.1 mV with 0.3 um in the same
+netlist). The kit's reverse short-channel effect raises the threshold at 0.25 um. The pair went
+to 10 um / 0.3 um instead (32.5 fF).
+
+Narrower pair took the tail below the mark
+------------------------------------------
+
+Seen in the headroom bench at slow_cold with the pair at 10 um (for cin) and the tail at
+200 um: the tail had 41.9 mV, since the pair VGS rose. Fix: the tail at 165 um, so the pair
+carries less current. This costs about 9% of gain (2.82 at slow_cold).
+
+Bleed into the cascode sources cost bandwidth
+---------------------------------------------
+
+Seen in the headroom bench at slow_cold: with 9.44 um bleed devices (about 20 uA a side) the
+bandwidth fell to 1.41 GHz. With 5.9 um it was 1.507 GHz, and 1.563 GHz with the same devices
+turned off (gates at vdd), so the lower cascode current costs more than the drain
+capacitance. Fix: 5.9 um bleed devices, loads 0.5 um wide (7.2 um long) and cascodes at 8 um,
+which give 1.504 GHz in ``make headroom JOBS=2``.
+
+Headroom at 85 C and 1.08 V met with the bleed
+----------------------------------------------
+
+The shortfall of the previous section was closed in a fourth and fifth attempt, both recorded
+in doc/headroom.rst. Attempt 4 (bleed at the outputs) failed as described above. Attempt 5
+(bleed into the cascode sources, pair 10 um, tail 165 um, cascodes 8 um, loads 0.5 um / 7.2 um,
+casc raised, DAC unit 0.8 of the diode) meets the 50 mV mark at every corner and crossing in
+``make headroom JOBS=2``. The smallest margins are 51.8 mV (slow_cold, xmtail), 52.5 mV
+(slow_hot_lowres, xmtail), 53.1 mV (slow_hot, xmin_n) and 59.0 mV (ff_hot_low, xmcas_n). The
+schematic cin is 32.5 fF at fast_cold. The price is about 9% of gain and a 436.0 ps delay at
+slow_hot_lowres (417.9 ps before).
