@@ -113,3 +113,73 @@ short run or by the measurement's tests before anything was changed.
        staircase's trip point to 1.5 mV.
      - tests/test_measure.py (a +2 and -2 mV pair gives a residual of 2 mV, in both orders);
        system bench at every corner and seed.
+
+Third round
+-----------
+
+The schematic of the first landing was run again at the slow corners, at the crossings and at
+its operating points, and the next work was read against signoff's manual. Each finding is
+listed with the run that showed it and the run that now covers it. The figures of the fixes
+name their runs in doc/margins.rst, doc/headroom.rst and doc/layout.rst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3.1
+     - Delay 405.5 ps at slow_hot against 450 ps, 484.4 ps with every wire load doubled, and
+       418.9 ps at ss with resistors bcs. The latch outputs regenerated at 95 to 110 ps per
+       e-fold against the SR latch's gate load, and at 0.5 mV q stalled in 3 of 4 cycles.
+     - blocks delay after layout
+     - Wider latch pair and tail, cross-coupled NMOS at 3 um and 0.18 um, wider PMOS, and each
+       latch output loaded by one SR inverter only. Schematic pass mark met: 353.5 ps at
+       slow_hot and 344.4 ps at slow_hot_lowres, 380.8 and 370.5 ps with every load doubled
+       (``make doubled-loads``, doc/margins.rst). The first drawn latch put 8 fF on each output
+       and gave 552 ps, so the latch was redrawn compactly (doc/layout.rst).
+     - delay rows at the five corners with the latch extracted, in kunslicer.toml and in the
+       latch's own configuration; the planted fault sr_pullup_length.
+   * - R3.2
+     - The trip points after a 0 and after a 1 differed by 1.0 to 1.7 mV at slow_cold and -1.0
+       to -0.8 mV at fast_cold, with the worst residual at 1.35 mV.
+     - costs the residual margin
+     - Shown by copies of bench/hysteresis.sp: with the SR latch replaced by a fixed 2.5 fF load
+       the hysteresis was 0.03 mV at slow_cold and 0.01 mV at fast_cold. The SR latch's
+       state-dependent load was removed (doc/failures.rst). About 1 mV remains at slow_cold,
+       from decisions still incomplete when the clock falls; seven recorded attempts did not
+       bring it within 0.5 mV.
+     - own row hysteresis (system bench, five corners, 6 samples), pending at slow_cold;
+       residual_offset, trip_after_zero and trip_after_one.
+   * - R3.3
+     - Tail 16 to 22 mV above VDSAT at the slow corners, cascodes in triode at fs and ff,
+       1.08 V, 85 C, and a cascode gate that followed the supply.
+     - gain and isolation lost at the crossings
+     - Shorter shift resistor so the gate follows the tail node, wider tail, and PMOS bleed
+       sources into the cascode sources, so the loads carry less current and the outputs sit
+       higher. Every held device is at least 50 mV above VDSAT at codes 0, 31 and 63 at the
+       five corners and eight crossings (``make headroom``, doc/headroom.rst). The cost is
+       about 9% of gain.
+     - make headroom, outside CI, recorded in doc/headroom.rst.
+   * - R3.4
+     - The crossings had never been run, and ss with resistors bcs was 13 ps slower than the
+       slowest locked corner.
+     - a corner left unchecked
+     - The locked corner slow_hot_lowres runs every row that runs at all corners, the own trip
+       and hysteresis rows included. ``make crossings`` runs delay, trim and the system bench at
+       the eight crossings of bench/crossings.toml.
+     - every five-corner row in CI; make crossings, recorded in doc/headroom.rst.
+   * - W1 to W5
+     - A headroom mark on the DAC's switches can never be met; a slip patched into a drawn
+       block's SPICE changes nothing simulated; signoff labels rows with SPICE blocks "on the
+       schematic"; a model fault at five corners costs CI time; a new corner left out of rows
+       held at every corner.
+     - planning
+     - The mark holds the preamplifier and the DAC's current sources only; the circuit fault is
+       in the SR latch, which stays schematic; the docs say "preamplifier and latch extracted,
+       SR latch and DAC schematic"; the model fault is later work; every such row lists all
+       five corners.
+     - make headroom; the fault sr_pullup_length; the README's table.

@@ -283,7 +283,7 @@ the slow_hot delay past its 360 ps pass mark. The l=0.22 um pair (347.9 ps at
 slow_hot_lowres) is the best trade found and is not taken yet, since it was not run through
 the other benches. Reaching +-0.5 mV needs more gain at the latch's balance point at slow_cold,
 for example a latch whose regeneration does not rely on PMOS below threshold.
-=======
+
 Cascode gate followed the supply
 --------------------------------
 
