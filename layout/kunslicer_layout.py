@@ -23,12 +23,13 @@ PREAMP = {
 
 # latch sizes (netlist/kunslicer_latch.spice)
 LATCH = {
-    "tail": {"w": 4.0, "l": 0.13, "ng": 2},
-    "pair": {"w": 3.0, "l": 0.13, "ng": 2},
-    "cross_n": {"w": 1.0, "l": 0.25, "ng": 1},
-    "cross_p": {"w": 0.4, "l": 0.13, "ng": 1},
-    "precharge": {"w": 0.4, "l": 0.13, "ng": 1},
-    "equalise": {"w": 0.4, "l": 0.13, "ng": 1},
+    "tail": {"w": 12.0, "l": 0.13, "ng": 6},
+    "pair": {"w": 6.0, "l": 0.13, "ng": 4},
+    "cross_n": {"w": 3.0, "l": 0.18, "ng": 2},
+    "cross_p": {"w": 0.8, "l": 0.13, "ng": 2},
+    "precharge_out": {"w": 1.0, "l": 0.13, "ng": 1},
+    "precharge_node": {"w": 0.6, "l": 0.13, "ng": 1},
+    "equalise": {"w": 1.2, "l": 0.13, "ng": 1},
 }
 
 OUT = "build/layout"
@@ -70,7 +71,6 @@ class Block:
         self.nets = []
         self.cache = {}
         self.spine_origin = -1.5
-        self.spine_at = {}
 
     def layer(self, spec):
         return self.layout.layer(spec[0], spec[1])
@@ -118,8 +118,6 @@ class Block:
         row.reach[key] = (min(low, x), max(high, x))
 
     def spine_x(self, net):
-        if net in self.spine_at:
-            return self.spine_at[net]
         return self.spine_origin - SPINE_PITCH * self.nets.index(net)
 
     # Metal2 tracks out to the Metal3 spines, ports labelled on the spines
@@ -154,15 +152,6 @@ class Block:
 def mos_params(size):
     return {"w": um(size["w"]), "l": um(size["l"]), "ng": str(size["ng"])}
 
-
-def span(block, pattern, devices):
-    """Width of a row of devices, for centring it."""
-    width = UNIT_GAP * (len(pattern) - 1)
-    for letter in pattern:
-        kind, size = devices[letter][:2]
-        child = block.variant(kind, mos_params(size))
-        width += pya.Region(child.begin_shapes_rec(block.layer(ACTIV))).bbox().width() * block.layout.dbu
-    return width
 
 
 class Row:
@@ -207,10 +196,6 @@ class Row:
         self.x = max(b.right for b in active) + UNIT_GAP
         self.top = max(self.top, fingers[0].top)
         return child
-
-    def shield(self, key, left):
-        """A track with no terminal, across the row, between two tracks of a pair."""
-        self.reach[key] = (left, self.x - UNIT_GAP)
 
     def gap(self, width):
         self.x += width
@@ -338,12 +323,6 @@ class Floor:
         return finish(self.block, self.rows, self.strips, self.y)
 
 
-def placed(row, pattern, devices):
-    for letter in pattern:
-        kind, size, drain, gate, source = devices[letter]
-        row.mos(kind, size, drain, gate, source)
-
-
 def preamp(layout):
     size = PREAMP
     block = Block(layout, "kunslicer_preamp",
@@ -440,90 +419,260 @@ def preamp(layout):
     return floor.finish()
 
 
+def label(block, metal, net, x1, y1, x2, y2):
+    pin, text = {METAL1: ((8, 2), (8, 25)), METAL2: ((10, 2), (10, 25)), METAL3: (METAL3_PIN, METAL3_TEXT)}[metal]
+    block.box(pin, x1, y1, x2, y2)
+    middle = pya.DPoint((x1 + x2) / 2, (y1 + y2) / 2)
+    for spec in (pin, text):
+        block.cell.shapes(block.layer(spec)).insert(pya.DText(net, pya.DTrans(middle.x, middle.y)))
+
+
+class Half:
+    """One side of the latch, drawn in the left side's coordinates and mirrored for the right."""
+
+    def __init__(self, block, mirror, nets, node_y, out_y, gate_y):
+        self.block = block
+        self.mirror = mirror
+        self.out, self.other, self.node = nets
+        self.node_y = node_y
+        self.out_y = out_y
+        self.gate_y = gate_y
+
+    def box(self, spec, x1, y1, x2, y2):
+        self.block.box(spec, self.mirror * x1, y1, self.mirror * x2, y2)
+
+    def via(self, bottom, top, x, y):
+        self.block.via(bottom, top, self.mirror * x, y)
+
+    def m1(self, x, y1, y2):
+        self.box(METAL1, x - 0.08, y1, x + 0.08, y2)
+
+    def m2(self, x1, x2, y):
+        self.box(METAL2, x1 - 0.145, y - 0.1, x2 + 0.145, y + 0.1)
+
+    def mos(self, kind, size, left, y):
+        block = self.block
+        child = block.variant(kind, mos_params(size))
+        width = block.shapes_of(child, pya.DCplxTrans(), ACTIV)[0].width()
+        x = left if self.mirror > 0 else -left - width
+        child, trans = block.pcell(kind, mos_params(size), x, y)
+        strips = sorted(self.mirror * b.center().x for b in block.shapes_of(child, trans, METAL1))
+        fingers = sorted(tuple(sorted((self.mirror * b.left, self.mirror * b.right)))
+                         for b in block.shapes_of(child, trans, POLY))
+        return strips, fingers, width
+
+    def clock_gate(self, finger, top, clock_y):
+        self.box(POLY, finger[0], top, finger[1], clock_y + 0.15)
+        middle = (finger[0] + finger[1]) / 2
+        self.via("GatPoly", "Metal1", middle, clock_y)
+        self.box(METAL1, middle - 0.25, clock_y - 0.105, middle + 0.25, clock_y + 0.105)
+        self.via("Metal1", "Metal2", middle, clock_y)
+        return middle
+
+    def draw(self, size, levels, pair_drains, equaliser_strip):
+        near, far = pair_drains
+        offsets = self.block.shapes_of(self.block.variant("nmos", mos_params(size["cross_n"])),
+                                       pya.DCplxTrans(), METAL1)
+
+        # cross-coupled NMOS, inner strip straight over the near pair drain
+        left = near - offsets[-1].center().x
+        strips, cross_fingers, _ = self.mos("nmos", size["cross_n"], left, levels["cross"])
+        outer, column, inner = strips
+        top = levels["cross"] + size["cross_n"]["w"] / size["cross_n"]["ng"]
+
+        # internal node on one short Metal2 track
+        self.m1(near, levels["pair_top"], levels["cross"])
+        self.m1(outer, self.node_y - 0.105, levels["cross"])
+        self.m1(far, levels["pair_top"], self.node_y + 0.105)
+        for x in (outer, near, far):
+            self.via("Metal1", "Metal2", x, self.node_y)
+        self.m2(outer, far, self.node_y)
+
+        # cross-coupled PMOS over the NMOS, one poly bar for both gates
+        offsets = self.block.shapes_of(self.block.variant("pmos", mos_params(size["cross_p"])),
+                                       pya.DCplxTrans(), METAL1)
+        pmos_y = levels["pmos"]
+        left_p = column - offsets[1].center().x
+        pull_up, pull_up_fingers, _ = self.mos("pmos", size["cross_p"], left_p, pmos_y)
+        bar = levels["bar"]
+        for finger in cross_fingers:
+            self.box(POLY, finger[0], top + 0.1, finger[1], bar + 0.15)
+        for finger in pull_up_fingers:
+            self.box(POLY, finger[0], bar - 0.15, finger[1], pmos_y - 0.1)
+        gate_x = inner
+        self.box(POLY, cross_fingers[0][0], bar - 0.15, gate_x + 0.15, bar + 0.15)
+        self.via("GatPoly", "Metal1", gate_x, bar)
+        self.box(METAL1, gate_x - 0.13, min(bar, self.gate_y) - 0.08, gate_x + 0.13, max(bar, self.gate_y) + 0.08)
+        self.via("Metal1", "Metal2", gate_x, self.gate_y)
+
+        # output on Metal1 up the column, one Metal2 hop across to the other side's gates
+        height_p = size["cross_p"]["w"] / size["cross_p"]["ng"]
+        out_track = pmos_y + 0.75
+        self.m1(column, top, pmos_y + height_p)
+        self.via("Metal1", "Metal2", column, self.out_y)
+        self.m2(column, -gate_x, self.out_y)
+        label(self.block, METAL1, self.out, *self.pin_box(column - 0.08, top, column + 0.08, top + 0.3))
+
+        # node precharge beside the pull-up, its drain reached by a Metal1 jog
+        node_left = left_p - 0.3 - self.block.shapes_of(
+            self.block.variant("pmos", mos_params(size["precharge_node"])), pya.DCplxTrans(), ACTIV)[0].width()
+        node_strips, node_fingers, _ = self.mos("pmos", size["precharge_node"], node_left, pmos_y)
+        jog = top + 0.2
+        self.m1(outer, top, jog + 0.08)
+        self.box(METAL1, node_strips[1] - 0.08, jog - 0.08, outer + 0.08, jog + 0.08)
+        self.m1(node_strips[1], jog - 0.08, pmos_y)
+
+        # output precharge outermost
+        out_width = self.block.shapes_of(
+            self.block.variant("pmos", mos_params(size["precharge_out"])), pya.DCplxTrans(), ACTIV)[0].width()
+        out_left = node_left - 0.3 - out_width
+        out_strips, out_fingers, _ = self.mos("pmos", size["precharge_out"], out_left, pmos_y)
+
+        # output track over the PMOS row
+        self.m1(column, pmos_y + height_p, out_track + 0.105)
+        for x in (column, out_strips[1], equaliser_strip):
+            self.via("Metal1", "Metal2", x, out_track)
+        self.m2(out_strips[1], equaliser_strip, out_track)
+
+        # supply vias, clock gates
+        for x in (pull_up[0], pull_up[2], node_strips[0], out_strips[0]):
+            self.via("Metal1", "Metal2", x, levels["vdd"])
+        clock_y = levels["clock"]
+        self.clock_gate(node_fingers[0], pmos_y + size["precharge_node"]["w"] + 0.1, clock_y)
+        outermost = self.clock_gate(out_fingers[0], pmos_y + size["precharge_out"]["w"] + 0.1, clock_y)
+
+        # well tie
+        tap_left = out_left - 0.8 - 1.0
+        x = tap_left if self.mirror > 0 else -tap_left - 1.0
+        child, trans = self.block.pcell("ntap1", {"w": um(1.0), "l": um(1.0)}, x, pmos_y)
+        tap_x = tap_left + 0.5
+        self.via("Metal1", "Metal2", tap_x, levels["vdd"])
+        return tap_left, tap_x, outermost
+
+    def pin_box(self, x1, y1, x2, y2):
+        return (min(self.mirror * x1, self.mirror * x2), y1, max(self.mirror * x1, self.mirror * x2), y2)
+
+
+def ring(block, left, bottom, right, top):
+    """ptap1 guard ring, Metal1 down both sides."""
+    width = 0.8
+    pieces = [
+        (left, bottom, right, bottom + width),
+        (left, top - width, right, top),
+        (left, bottom + width + 0.4, left + width, top - width - 0.4),
+        (right - width, bottom + width + 0.4, right, top - width - 0.4),
+    ]
+    for x1, y1, x2, y2 in pieces:
+        block.pcell("ptap1", {"w": um(x2 - x1), "l": um(y2 - y1)}, x1, y1)
+    for x1, x2 in ((left, left + width), (right - width, right)):
+        block.box(METAL1, x1 + 0.1, bottom + 0.1, x2 - 0.1, top - 0.1)
+
+
 def latch(layout):
     size = LATCH
-    block = Block(layout, "kunslicer_latch",
-                  ["inp", "inn", "clk", "outp_n", "outn_n", "vdd", "vss"])
-    for net in ["outp_n", "vss", "outn_n", "vdd", "dp", "clk", "dn", "inp", "tail", "inn"]:
-        block.net(net)
-    floor = Floor(block)
+    block = Block(layout, "kunslicer_latch", [])
 
-    def dummy(kind, device, net):
-        return (kind, {"w": device["w"], "l": device["l"], "ng": 1}, net, net, net)
+    # rows from the bottom, the centre line at x = 0
+    tail_y = 2.0
+    tail_top = tail_y + size["tail"]["w"] / size["tail"]["ng"]
+    pair_y = tail_top + 1.6
+    pair_top = pair_y + size["pair"]["w"] / size["pair"]["ng"]
+    cross_y = pair_top + 1.15
+    cross_top = cross_y + size["cross_n"]["w"] / size["cross_n"]["ng"]
+    pmos_y = cross_top + 1.3
+    levels = {"pair_top": pair_top, "cross": cross_y, "bar": cross_top + 0.65, "pmos": pmos_y,
+              "vdd": pmos_y + 0.2, "clock": pmos_y + size["equalise"]["w"] + 0.33}
 
-    tail_finger = unit(size["tail"], size["tail"]["ng"])
-    tail = {"D": dummy("nmos", tail_finger, "vss"),
-            "T": ("nmos", size["tail"], "tail", "clk", "vss")}
-    pair = unit(size["pair"], size["pair"]["ng"])
-    inputs = {"D": dummy("nmos", pair, "vss"),
-              "A": ("nmos", pair, "dp", "inp", "tail"),
-              "B": ("nmos", pair, "tail", "inn", "dn")}
-    cross = {"w": size["cross_n"]["w"] / 2, "l": size["cross_n"]["l"], "ng": 1}
-    regenerate = {"D": dummy("nmos", cross, "vss"),
-                  "A": ("nmos", cross, "outp_n", "outn_n", "dp"),
-                  "B": ("nmos", cross, "dn", "outp_n", "outn_n")}
-    cross_p = size["cross_p"]
-    precharge = size["precharge"]
-    pull_up = {
-        "D": dummy("pmos", cross_p, "vdd"),
-        "9": ("pmos", precharge, "dp", "clk", "vdd"),
-        "7": ("pmos", precharge, "outp_n", "clk", "vdd"),
-        "5": ("pmos", cross_p, "outp_n", "outn_n", "vdd"),
-        "1": ("pmos", size["equalise"], "outp_n", "clk", "outn_n"),
-        "6": ("pmos", cross_p, "outn_n", "outp_n", "vdd"),
-        "8": ("pmos", precharge, "outn_n", "clk", "vdd"),
-        "0": ("pmos", precharge, "dn", "clk", "vdd"),
-    }
-    rows = [("DTD", tail), ("DABABD", inputs), ("DABABD", regenerate), ("D9751680D", pull_up)]
-    widths = [span(block, pattern, devices) for pattern, devices in rows]
-    centre = max(widths) / 2 + 2.2
+    # clocked tail, gate bar below
+    child = block.variant("nmos", mos_params(size["tail"]))
+    width = block.shapes_of(child, pya.DCplxTrans(), ACTIV)[0].width()
+    child, trans = block.pcell("nmos", mos_params(size["tail"]), -width / 2, tail_y)
+    tail_strips = [b.center().x for b in block.shapes_of(child, trans, METAL1)]
+    fingers = block.shapes_of(child, trans, POLY)
+    clock_bar = tail_y - 0.33
+    block.box(POLY, fingers[0].left, tail_y - 0.48, fingers[-1].right, tail_y - 0.15)
+    for finger in fingers:
+        block.via("GatPoly", "Metal1", finger.center().x, clock_bar)
+    block.box(METAL1, fingers[0].center().x - 0.13, clock_bar - 0.08, fingers[-1].center().x + 0.13, clock_bar + 0.08)
+    block.via("Metal1", "Metal3", 0.0, clock_bar)
+    block.box(METAL2, -0.4, clock_bar - 0.1, 0.4, clock_bar + 0.1)
+    for x in tail_strips[1::2]:
+        block.box(METAL1, x - 0.08, tail_top, x + 0.08, pair_y)
 
-    # The pairs are interdigitated ABAB, with drain and source swapped on B, so that each
-    # side's tracks are the mirror image of the other's. Spines mirror about the centre line
-    # too, and vss runs down the left edge. ABBA with the spines off centre left dp and
-    # outp_n with 2 fF more than dn and outn_n, and the latch with a 15 mV offset.
-    block.spine_at["clk"] = centre
-    mirrored = [("dp", "dn"), ("inp", "inn"), ("outp_n", "outn_n"), ("tail", "vdd")]
-    for index, (left, right) in enumerate(mirrored):
-        block.spine_at[left] = centre - SPINE_PITCH * (index + 1)
-        block.spine_at[right] = centre + SPINE_PITCH * (index + 1)
-    block.spine_at["vss"] = -1.0
+    # input pair in one diffusion, AABBAABB, gates split between two bars
+    both = {"w": 2 * size["pair"]["w"], "l": size["pair"]["l"], "ng": 2 * size["pair"]["ng"]}
+    child = block.variant("nmos", mos_params(both))
+    width = block.shapes_of(child, pya.DCplxTrans(), ACTIV)[0].width()
+    child, trans = block.pcell("nmos", mos_params(both), -width / 2, pair_y)
+    pair_strips = [b.center().x for b in block.shapes_of(child, trans, METAL1)]
+    fingers = block.shapes_of(child, trans, POLY)
+    for x in tail_strips[1::2]:
+        assert min(abs(x - strip) for strip in pair_strips[::2]) < 0.001
+    tail_track = pair_y - 1.25
+    for x in (pair_strips[0], pair_strips[-1]):
+        block.box(METAL1, x - 0.08, tail_track - 0.105, x + 0.08, pair_y)
+    for x in [pair_strips[0], pair_strips[-1]] + tail_strips[1::2]:
+        block.via("Metal1", "Metal2", x, tail_track)
+    block.box(METAL2, pair_strips[0] - 0.145, tail_track - 0.1, pair_strips[-1] + 0.145, tail_track + 0.1)
+    gates = {"inp": (pair_y - 0.33, []), "inn": (pair_y - 0.8, [])}
+    for index in range(0, len(fingers), 2):
+        net = "inp" if index % 4 == 0 else "inn"
+        y, contacts = gates[net]
+        first, second = fingers[index], fingers[index + 1]
+        for finger in (first, second):
+            block.box(POLY, finger.left, y - 0.15, finger.right, pair_y - 0.1)
+        block.box(POLY, first.left, y - 0.15, second.right, y + 0.15)
+        x = pair_strips[index + 1]
+        block.via("GatPoly", "Metal1", x, y)
+        block.box(METAL1, x - 0.23, y - 0.105, x + 0.23, y + 0.105)
+        block.via("Metal1", "Metal2", x, y)
+        contacts.append(x)
+    for net, (y, contacts) in gates.items():
+        block.box(METAL2, contacts[0] - 0.145, y - 0.1, contacts[-1] + 0.145, y + 0.1)
+        label(block, METAL2, net, contacts[0] - 0.1, y - 0.1, contacts[0] + 0.1, y + 0.1)
 
-    def start(width):
-        return centre - width / 2
+    # equaliser on the centre line
+    child = block.variant("pmos", mos_params(size["equalise"]))
+    width = block.shapes_of(child, pya.DCplxTrans(), ACTIV)[0].width()
+    child, trans = block.pcell("pmos", mos_params(size["equalise"]), -width / 2, pmos_y)
+    equaliser = [b.center().x for b in block.shapes_of(child, trans, METAL1)]
+    finger = block.shapes_of(child, trans, POLY)[0]
+    clock_y = levels["clock"]
+    block.box(POLY, finger.left, pmos_y + size["equalise"]["w"] + 0.1, finger.right, clock_y + 0.15)
+    block.via("GatPoly", "Metal1", 0.0, clock_y)
+    block.box(METAL1, -0.25, clock_y - 0.105, 0.25, clock_y + 0.105)
+    block.via("Metal1", "Metal3", 0.0, clock_y)
 
-    # clocked tail between dummies
-    row = floor.row(tracks(["vss", "tail"], ["clk", "vss"]), start(widths[0]))
-    placed(row, *rows[0])
-    floor.close(row)
+    # The two sides are mirror images. Their node tracks and output crossings sit at two
+    # heights, swapped between the sides, so every wire of one side has its twin on the other.
+    bar = levels["bar"]
+    sides = [Half(block, 1, ("outp_n", "outn_n", "dp"), pair_top + 0.35, bar + 0.27, bar - 0.27),
+             Half(block, -1, ("outn_n", "outp_n", "dn"), pair_top + 0.8, bar - 0.27, bar + 0.27)]
+    drains = {"dp": (pair_strips[1], pair_strips[5]), "dn": (-pair_strips[7], -pair_strips[3])}
+    for side, strip in zip(sides, (equaliser[0], -equaliser[1])):
+        tap_left, tap_x, clock_x = side.draw(size, levels, drains[side.node], strip)
 
-    # input pair
-    row = floor.row(tracks(["vss", "dn", "tail", "dp", "shield:vss"], ["inp", "vss", "inn"]),
-                    start(widths[1]))
-    placed(row, *rows[1])
-    row.shield("shield:vss", start(widths[1]))
-    floor.close(row)
+    # clock up the centre line, supply across the PMOS row
+    block.box(METAL3, -0.1, clock_bar - 0.1, 0.1, clock_y + 0.1)
+    label(block, METAL3, "clk", -0.1, pair_y, 0.1, pair_y + 0.5)
+    block.box(METAL2, clock_x - 0.145, clock_y - 0.1, -clock_x + 0.145, clock_y + 0.1)
+    block.box(METAL2, tap_x - 0.145, levels["vdd"] - 0.1, -tap_x + 0.145, levels["vdd"] + 0.1)
+    label(block, METAL2, "vdd", -0.1, levels["vdd"] - 0.1, 0.1, levels["vdd"] + 0.1)
+    well_top = clock_y + 0.3
+    block.box(NWELL, tap_left - 0.4, pmos_y - 0.35, -tap_left + 0.4, well_top)
 
-    # cross-coupled NMOS, each split in two
-    row = floor.row(tracks(["vss", "dn", "outn_n", "shield:vss", "outp_n", "dp"],
-                           ["outn_n", "vss", "outp_n"]), start(widths[2]))
-    placed(row, *rows[2])
-    row.shield("shield:vss", start(widths[2]))
-    # no tie strip above, which keeps the output spines short; the ring ties this row
-    floor.close(row, tie=False)
-
-    # PMOS row mirrored about the equalising switch, well ties at both ends
-    row = floor.row(tracks(["vdd", "dp", "outp_n", "shield:vdd", "outn_n", "dn"],
-                           ["outn_n", "clk", "outp_n", "vdd"]),
-                    start(widths[3]) - 2.2)
-    first = row.x
-    row.tap("ntap1", "vdd", 1.0)
-    placed(row, *rows[3])
-    row.shield("shield:vdd", first + 2.2)
-    row.gap(0.3)
-    row.tap("ntap1", "vdd", 1.0)
-    floor.well(row, first + 0.4)
-    return floor.finish()
+    # guard ring, the tail's sources brought out to it on Metal2
+    ring_left = tap_left - 1.8
+    ring_top = well_top + 1.4
+    ring(block, ring_left, 0.0, -ring_left, ring_top)
+    vss_track = tail_y + 0.5
+    for x in tail_strips[0::2]:
+        block.via("Metal1", "Metal2", x, vss_track)
+    for x in (ring_left + 0.4, -ring_left - 0.4):
+        block.via("Metal1", "Metal2", x, vss_track)
+    block.box(METAL2, ring_left + 0.255, vss_track - 0.1, -ring_left - 0.255, vss_track + 0.1)
+    label(block, METAL1, "vss", ring_left + 0.2, 1.0, ring_left + 0.6, 1.4)
+    return block
 
 
 def finish(block, rows, strips, top):
