@@ -469,16 +469,22 @@ class Half:
         self.via("Metal1", "Metal2", middle, clock_y)
         return middle
 
+    def width(self, kind, size):
+        child = self.block.variant(kind, mos_params(size))
+        return self.block.shapes_of(child, pya.DCplxTrans(), ACTIV)[0].width()
+
+    def offsets(self, kind, size):
+        child = self.block.variant(kind, mos_params(size))
+        return [b.center().x for b in self.block.shapes_of(child, pya.DCplxTrans(), METAL1)]
+
     def draw(self, size, levels, pair_drains, equaliser_strip):
         near, far = pair_drains
-        offsets = self.block.shapes_of(self.block.variant("nmos", mos_params(size["cross_n"])),
-                                       pya.DCplxTrans(), METAL1)
 
         # cross-coupled NMOS, inner strip straight over the near pair drain
-        left = near - offsets[-1].center().x
+        left = near - self.offsets("nmos", size["cross_n"])[-1]
         strips, cross_fingers, _ = self.mos("nmos", size["cross_n"], left, levels["cross"])
         outer, column, inner = strips
-        top = levels["cross"] + size["cross_n"]["w"] / size["cross_n"]["ng"]
+        top = levels["cross_top"]
 
         # internal node on one short Metal2 track
         self.m1(near, levels["pair_top"], levels["cross"])
@@ -488,63 +494,60 @@ class Half:
             self.via("Metal1", "Metal2", x, self.node_y)
         self.m2(outer, far, self.node_y)
 
-        # cross-coupled PMOS over the NMOS, one poly bar for both gates
-        offsets = self.block.shapes_of(self.block.variant("pmos", mos_params(size["cross_p"])),
-                                       pya.DCplxTrans(), METAL1)
+        # cross-coupled PMOS over the NMOS
         pmos_y = levels["pmos"]
-        left_p = column - offsets[1].center().x
+        left_p = column - self.offsets("pmos", size["cross_p"])[1]
         pull_up, pull_up_fingers, _ = self.mos("pmos", size["cross_p"], left_p, pmos_y)
-        bar = levels["bar"]
-        for finger in cross_fingers:
-            self.box(POLY, finger[0], top + 0.1, finger[1], bar + 0.15)
-        for finger in pull_up_fingers:
-            self.box(POLY, finger[0], bar - 0.15, finger[1], pmos_y - 0.1)
+        pull_up_top = pmos_y + size["cross_p"]["w"] / size["cross_p"]["ng"]
+
+        # gate bars on both devices, joined in poly along the inner finger
         gate_x = inner
-        self.box(POLY, cross_fingers[0][0], bar - 0.15, gate_x + 0.15, bar + 0.15)
-        self.via("GatPoly", "Metal1", gate_x, bar)
-        self.box(METAL1, gate_x - 0.13, min(bar, self.gate_y) - 0.08, gate_x + 0.13, max(bar, self.gate_y) + 0.08)
+        bars = ((cross_fingers, top + 0.31), (pull_up_fingers, pmos_y - 0.31))
+        link = cross_fingers[-1]
+        for fingers, y in bars:
+            self.box(POLY, fingers[0][0], y - 0.15, link[1], y + 0.15)
+        self.box(POLY, link[0], bars[0][1], link[1], bars[1][1])
+        self.box(POLY, link[0], self.gate_y - 0.15, gate_x + 0.15, self.gate_y + 0.15)
+        self.via("GatPoly", "Metal1", gate_x, self.gate_y)
+        self.box(METAL1, gate_x - 0.145, self.gate_y - 0.16, gate_x + 0.145, self.gate_y + 0.16)
         self.via("Metal1", "Metal2", gate_x, self.gate_y)
 
         # output on Metal1 up the column, one Metal2 hop across to the other side's gates
-        height_p = size["cross_p"]["w"] / size["cross_p"]["ng"]
-        out_track = pmos_y + 0.75
-        self.m1(column, top, pmos_y + height_p)
+        self.m1(column, top, pmos_y)
         self.via("Metal1", "Metal2", column, self.out_y)
         self.m2(column, -gate_x, self.out_y)
         label(self.block, METAL1, self.out, *self.pin_box(column - 0.08, top, column + 0.08, top + 0.3))
 
-        # node precharge beside the pull-up, its drain reached by a Metal1 jog
-        node_left = left_p - 0.3 - self.block.shapes_of(
-            self.block.variant("pmos", mos_params(size["precharge_node"])), pya.DCplxTrans(), ACTIV)[0].width()
+        # output precharge stacked on the pull-up, drains and supplies on common lines
+        precharge_y = levels["precharge"]
+        left_o = column - self.offsets("pmos", size["precharge_out"])[1]
+        out_strips, out_fingers, _ = self.mos("pmos", size["precharge_out"], left_o, precharge_y)
+        assert abs(out_strips[0] - pull_up[0]) < 0.001
+        self.m1(column, pull_up_top, precharge_y)
+        self.m1(pull_up[0], pull_up_top, precharge_y)
+        for x in (column, equaliser_strip):
+            self.via("Metal1", "Metal2", x, levels["out"])
+        self.m2(column, equaliser_strip, levels["out"])
+
+        # node precharge beside the pull-up, reached by a short jog
+        node_left = left_p - 0.3 - self.width("pmos", size["precharge_node"])
         node_strips, node_fingers, _ = self.mos("pmos", size["precharge_node"], node_left, pmos_y)
         jog = top + 0.2
         self.m1(outer, top, jog + 0.08)
         self.box(METAL1, node_strips[1] - 0.08, jog - 0.08, outer + 0.08, jog + 0.08)
         self.m1(node_strips[1], jog - 0.08, pmos_y)
 
-        # output precharge outermost
-        out_width = self.block.shapes_of(
-            self.block.variant("pmos", mos_params(size["precharge_out"])), pya.DCplxTrans(), ACTIV)[0].width()
-        out_left = node_left - 0.3 - out_width
-        out_strips, out_fingers, _ = self.mos("pmos", size["precharge_out"], out_left, pmos_y)
-
-        # output track over the PMOS row
-        self.m1(column, pmos_y + height_p, out_track + 0.105)
-        for x in (column, out_strips[1], equaliser_strip):
-            self.via("Metal1", "Metal2", x, out_track)
-        self.m2(out_strips[1], equaliser_strip, out_track)
-
         # supply vias, clock gates
-        for x in (pull_up[0], pull_up[2], node_strips[0], out_strips[0]):
+        for x in (pull_up[0], pull_up[2], node_strips[0]):
             self.via("Metal1", "Metal2", x, levels["vdd"])
         clock_y = levels["clock"]
-        self.clock_gate(node_fingers[0], pmos_y + size["precharge_node"]["w"] + 0.1, clock_y)
-        outermost = self.clock_gate(out_fingers[0], pmos_y + size["precharge_out"]["w"] + 0.1, clock_y)
+        self.clock_gate(out_fingers[0], precharge_y + size["precharge_out"]["w"] + 0.1, clock_y)
+        outermost = self.clock_gate(node_fingers[0], pmos_y + size["precharge_node"]["w"] + 0.1, clock_y)
 
         # well tie
-        tap_left = out_left - 0.8 - 1.0
+        tap_left = node_left - 0.8 - 1.0
         x = tap_left if self.mirror > 0 else -tap_left - 1.0
-        child, trans = self.block.pcell("ntap1", {"w": um(1.0), "l": um(1.0)}, x, pmos_y)
+        self.block.pcell("ntap1", {"w": um(1.0), "l": um(1.0)}, x, pmos_y)
         tap_x = tap_left + 0.5
         self.via("Metal1", "Metal2", tap_x, levels["vdd"])
         return tap_left, tap_x, outermost
@@ -579,9 +582,11 @@ def latch(layout):
     pair_top = pair_y + size["pair"]["w"] / size["pair"]["ng"]
     cross_y = pair_top + 1.15
     cross_top = cross_y + size["cross_n"]["w"] / size["cross_n"]["ng"]
-    pmos_y = cross_top + 1.3
-    levels = {"pair_top": pair_top, "cross": cross_y, "bar": cross_top + 0.65, "pmos": pmos_y,
-              "vdd": pmos_y + 0.2, "clock": pmos_y + size["equalise"]["w"] + 0.33}
+    pmos_y = cross_top + 2.3
+    precharge_y = pmos_y + size["cross_p"]["w"] / size["cross_p"]["ng"] + 0.6
+    levels = {"pair_top": pair_top, "cross": cross_y, "cross_top": cross_top, "pmos": pmos_y,
+              "vdd": pmos_y + 0.2, "out": pmos_y + 1.05, "precharge": precharge_y,
+              "clock": precharge_y + size["precharge_out"]["w"] + 0.33}
 
     # clocked tail, gate bar below
     child = block.variant("nmos", mos_params(size["tail"]))
@@ -645,9 +650,12 @@ def latch(layout):
 
     # The two sides are mirror images. Their node tracks and output crossings sit at two
     # heights, swapped between the sides, so every wire of one side has its twin on the other.
-    bar = levels["bar"]
-    sides = [Half(block, 1, ("outp_n", "outn_n", "dp"), pair_top + 0.35, bar + 0.27, bar - 0.27),
-             Half(block, -1, ("outn_n", "outp_n", "dn"), pair_top + 0.8, bar - 0.27, bar + 0.27)]
+    # The crossings are 0.9 um apart because at minimum space they coupled the outputs by
+    # 0.4 fF more. The gap is tall enough to keep the upper one clear of the well edge, which
+    # otherwise loaded that output with 0.3 fF more than the other.
+    middle = (cross_top + pmos_y) / 2
+    sides = [Half(block, 1, ("outp_n", "outn_n", "dp"), pair_top + 0.35, middle + 0.45, middle - 0.45),
+             Half(block, -1, ("outn_n", "outp_n", "dn"), pair_top + 0.8, middle - 0.45, middle + 0.45)]
     drains = {"dp": (pair_strips[1], pair_strips[5]), "dn": (-pair_strips[7], -pair_strips[3])}
     for side, strip in zip(sides, (equaliser[0], -equaliser[1])):
         tap_left, tap_x, clock_x = side.draw(size, levels, drains[side.node], strip)
