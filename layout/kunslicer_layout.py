@@ -588,7 +588,7 @@ def latch(layout):
               "vdd": pmos_y + 0.2, "out": pmos_y + 1.05, "precharge": precharge_y,
               "clock": precharge_y + size["precharge_out"]["w"] + 0.33}
 
-    # clocked tail, gate bar below
+    # clocked tail, gate bar below, drains joined over the device
     child = block.variant("nmos", mos_params(size["tail"]))
     width = block.shapes_of(child, pya.DCplxTrans(), ACTIV)[0].width()
     child, trans = block.pcell("nmos", mos_params(size["tail"]), -width / 2, tail_y)
@@ -601,8 +601,10 @@ def latch(layout):
     block.box(METAL1, fingers[0].center().x - 0.13, clock_bar - 0.08, fingers[-1].center().x + 0.13, clock_bar + 0.08)
     block.via("Metal1", "Metal3", 0.0, clock_bar)
     block.box(METAL2, -0.4, clock_bar - 0.1, 0.4, clock_bar + 0.1)
+    tail_track = tail_top - 0.5
     for x in tail_strips[1::2]:
         block.box(METAL1, x - 0.08, tail_top, x + 0.08, pair_y)
+        block.via("Metal1", "Metal2", x, tail_track)
 
     # input pair in one diffusion, AABBAABB, gates split between two bars
     both = {"w": 2 * size["pair"]["w"], "l": size["pair"]["l"], "ng": 2 * size["pair"]["ng"]}
@@ -613,26 +615,30 @@ def latch(layout):
     fingers = block.shapes_of(child, trans, POLY)
     for x in tail_strips[1::2]:
         assert min(abs(x - strip) for strip in pair_strips[::2]) < 0.001
-    tail_track = pair_y - 1.25
+
+    # outer pair sources down to the tail's track, outside the tail
     for x in (pair_strips[0], pair_strips[-1]):
         block.box(METAL1, x - 0.08, tail_track - 0.105, x + 0.08, pair_y)
-    for x in [pair_strips[0], pair_strips[-1]] + tail_strips[1::2]:
         block.via("Metal1", "Metal2", x, tail_track)
     block.box(METAL2, pair_strips[0] - 0.145, tail_track - 0.1, pair_strips[-1] + 0.145, tail_track + 0.1)
-    gates = {"inp": (pair_y - 0.33, []), "inn": (pair_y - 0.8, [])}
+
+    # Both inputs are contacted at the same height under the pair and go down to their lines
+    # on Metal1. With inp's contacts nearer the pair, dp took 0.1 fF more from inp than dn from
+    # inn, and the latch decided faster one way than the other.
+    contact_y = pair_y - 0.33
+    lines = {"inp": (pair_y - 0.85, []), "inn": (pair_y - 1.3, [])}
     for index in range(0, len(fingers), 2):
         net = "inp" if index % 4 == 0 else "inn"
-        y, contacts = gates[net]
+        y, contacts = lines[net]
         first, second = fingers[index], fingers[index + 1]
-        for finger in (first, second):
-            block.box(POLY, finger.left, y - 0.15, finger.right, pair_y - 0.1)
-        block.box(POLY, first.left, y - 0.15, second.right, y + 0.15)
+        block.box(POLY, first.left, contact_y - 0.15, second.right, contact_y + 0.15)
         x = pair_strips[index + 1]
-        block.via("GatPoly", "Metal1", x, y)
-        block.box(METAL1, x - 0.23, y - 0.105, x + 0.23, y + 0.105)
+        block.via("GatPoly", "Metal1", x, contact_y)
+        block.box(METAL1, x - 0.23, contact_y - 0.105, x + 0.23, contact_y + 0.105)
+        block.box(METAL1, x - 0.08, y - 0.105, x + 0.08, contact_y)
         block.via("Metal1", "Metal2", x, y)
         contacts.append(x)
-    for net, (y, contacts) in gates.items():
+    for net, (y, contacts) in lines.items():
         block.box(METAL2, contacts[0] - 0.145, y - 0.1, contacts[-1] + 0.145, y + 0.1)
         label(block, METAL2, net, contacts[0] - 0.1, y - 0.1, contacts[0] + 0.1, y + 0.1)
 
@@ -653,7 +659,7 @@ def latch(layout):
     # The crossings are 0.9 um apart because at minimum space they coupled the outputs by
     # 0.4 fF more. The gap is tall enough to keep the upper one clear of the well edge, which
     # otherwise loaded that output with 0.3 fF more than the other.
-    middle = (cross_top + pmos_y) / 2
+    middle = (cross_top + pmos_y) / 2 - 0.3
     sides = [Half(block, 1, ("outp_n", "outn_n", "dp"), pair_top + 0.35, middle + 0.45, middle - 0.45),
              Half(block, -1, ("outn_n", "outp_n", "dn"), pair_top + 0.8, middle - 0.45, middle + 0.45)]
     drains = {"dp": (pair_strips[1], pair_strips[5]), "dn": (-pair_strips[7], -pair_strips[3])}
