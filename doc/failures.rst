@@ -282,3 +282,75 @@ the slow_hot delay past its 360 ps pass mark. The l=0.22 um pair (347.9 ps at
 slow_hot_lowres) is the best trade found and is not taken yet, since it was not run through
 the other benches. Reaching +-0.5 mV needs more gain at the latch's balance point at slow_cold,
 for example a latch whose regeneration does not rely on PMOS below threshold.
+
+Compact latch: wiring above its targets
+---------------------------------------
+
+The compact latch (doc/layout.rst) was aimed at about 2 fF of wiring on each output and under
+1 fF on dp and dn. Neither was reached. The capacitances below are the sums per net of
+build/extracted/kunslicer_latch.spice after ``make layout`` and ``signoff extract
+signoff/kunslicer_latch.toml kunslicer_latch``. The delay is the worse decision at slow_cold,
+from ``signoff run signoff/kunslicer_latch.toml -j 2``, or from ``signoff sim
+signoff/kunslicer_latch.toml delay --corner slow_cold`` where both decisions are given.
+
+==================================================  ==========  ==========  ========
+Layout                                              Outputs     dp, dn      Delay
+==================================================  ==========  ==========  ========
+first cut, crossings 0.25 um apart                  3.80, 3.48  2.25, 2.20  406.5 ps
+same, PMOS row 0.4 um higher                        3.66, 3.58  2.28, 2.24  not run
+output precharge stacked in the column              3.56, 3.45  2.31, 2.26  not run
+crossings 0.7 um apart                              3.26, 3.05  2.31, 2.27  not run
+gap 2.3 um, poly gate links, output track higher    2.86, 2.73  2.33, 2.28  389.1 ps
+==================================================  ==========  ==========  ========
+
+In the first cut the output precharge sat at the end of the PMOS row and one poly bar in the
+gap joined the gates of a column. Outputs are outp_n and outn_n, in fF, and so are dp and dn.
+
+Most of what is left lies in the devices and right beside them. Magic counts the Metal1 strips
+of the PCells as wiring, and each drain strip of the pair runs 1.5 um between two tail strips
+0.35 um away (0.65 fF from dp to tail alone). Metal2 lines at minimum space couple strongly.
+Spacing the two output crossings from 0.25 to 0.7 um took 0.3 fF off each output, and the
+well edge near the upper crossing added 0.3 fF to that output only. Swapping the two crossings
+between the outputs moved that 0.47 fF with them. Not fixed. The delay row is met with 21 ps to
+spare under 405 ps, so the latch was not re-sized.
+
+Latch decisions of unequal speed
+--------------------------------
+
+The delay row takes the slower of the two decisions, and the compact latch decides one way
+20 to 60 ps slower than the other at slow_cold, from wiring differences of 0.1 fF or less.
+``signoff sim signoff/kunslicer_latch.toml delay --corner slow_cold`` for each step:
+
+=====================================================  ========  ========
+Change                                                 Rise      Fall
+=====================================================  ========  ========
+tail track moved off the inn line                      405.0 ps  347.5 ps
+inputs contacted level, lines 0.85 and 1.3 um down     384.3 ps  362.0 ps
+same, output crossings swapped                         358.0 ps  394.4 ps
+second row, input stubs of equal length                394.2 ps  354.6 ps
+second row, crossings 0.3 um lower (final)             384.1 ps  362.3 ps
+=====================================================  ========  ========
+
+The split follows the output crossings, since it changes sign when they are swapped. Lowering
+the crossings balanced the outputs' totals to 0.03 fF but left the split as it was, so the
+cause is more likely the coupling from dp and dn into the outputs. The lower crossing runs just
+over the NMOS drains of both sides, and its output takes 0.06 fF more from its own node and
+0.05 fF more from the other node than the other output does. The input wiring changes the split
+by up to 35 ps in either direction. In the final layout inn carries 0.3 fF more coupling to the
+tail than inp, which happens to work against the crossings. Not fixed. A crossing in which
+both outputs change height at the centre line would remove most of the difference, with clk
+then moved to Metal4.
+
+Small layout faults on the way
+------------------------------
+
+- ``signoff extract signoff/kunslicer_latch.toml kunslicer_latch`` found four extra PMOS of
+  w=50n between clk and vss. The clock contacts' poly reached 50 nm into the guard ring's top
+  piece, which had been placed without its own 0.8 um width. The ring now starts 0.6 um clear
+  of the well.
+- ``signoff run signoff/kunslicer_latch.toml -j 2`` failed Gat.b (poly notch of 0.09 um) where
+  the poly link between the NMOS and PMOS gate bars ran beside the inner finger. The link is
+  now drawn as that finger's continuation.
+- Without the Metal2 track under the inputs, the same extraction split the tail into three
+  nets, because the PCell's drain strips are not joined in Metal1. The tail's drains are now
+  joined by a Metal2 track over the device.

@@ -12,13 +12,16 @@ the netlists. A size change in a netlist must be made in that table too, or LVS 
 Floorplan
 ---------
 
-Each block is a stack of device rows. A row holds its devices side by side on one baseline,
-and every net of the row has its own horizontal Metal2 track: source and drain tracks run over
-the active area, and gate tracks run below the gate bar. Each Metal1 strip of a device is run
-up or down to the track of its net, where a via lands it. Vertical Metal3 spines join the tracks
-of one net in different rows, and the ports are labelled on the spines (Metal3 pin and text).
-A substrate tie strip (ptap1) lies between neighbouring rows, and a ptap1 guard ring on vss
-surrounds the block. PMOS rows sit in one NWell with ntap1 ties.
+The preamplifier is a stack of device rows. A row holds its devices side by side on one
+baseline, and every net of the row has its own horizontal Metal2 track: source and drain tracks
+run over the active area, and gate tracks run below the gate bar. Each Metal1 strip of a device
+is run up or down to the track of its net, where a via lands it. Vertical Metal3 spines join the
+tracks of one net in different rows, and the ports are labelled on the spines (Metal3 pin and
+text). A substrate tie strip (ptap1) lies between neighbouring rows, and a ptap1 guard ring on
+vss surrounds the block. PMOS rows sit in one NWell with ntap1 ties.
+
+The latch is drawn in a tighter style of its own (see Latch below), because the tracks and
+spines put about 8 fF on each of its outputs.
 
 .. image:: kunslicer_preamp.png
    :width: 45%
@@ -42,12 +45,33 @@ their coupling counts twice in a differential drive.
 Latch
 -----
 
-From the bottom: the clocked tail between dummies, the input pair and the cross-coupled NMOS
-pair (each device split in two units, ABAB between dummies), and the PMOS row (precharge,
-cross-coupled pair and equaliser, mirrored about the equaliser). The B units have drain and
-source swapped, so that the two sides of the latch are mirror images, and the spines mirror
-about the centre line with clk on it. The wiring of dp and dn, and of outp_n and outn_n,
-then differs by less than 1 fF.
+The two halves of the latch are mirror images about a vertical centre line, and clk runs up
+that line on Metal3, from the tail's gate bar at the bottom to the clock line on Metal2 above
+the PMOS devices. From the bottom:
+
+- the clocked tail, its six drain strips joined by a Metal2 track over the device and its
+  sources brought out to the guard ring on Metal2,
+- the input lines, inp above inn, on Metal2,
+- the input pair in one diffusion of eight 1.5 um fingers (AABBAABB). The tail's drains sit
+  straight under the pair's inner sources, and the two outer sources go down to the tail track
+  on Metal1. Both inputs are contacted 0.33 um under the pair, every gate contact at the same
+  height, and drop on Metal1 to their lines,
+- the tracks of dp and dn, one short Metal2 track each,
+- one column on each side with the cross-coupled NMOS, the cross-coupled PMOS above it and the
+  output precharge stacked on that. Their drains lie on one vertical Metal1 line, which is the
+  output, and the PMOS supplies are joined straight up on Metal1 too,
+- the equaliser on the centre line, and the node precharge beside each column, reached from the
+  outer NMOS strip by a 0.55 um Metal1 jog,
+- the well ties at both ends of the PMOS row, and a vdd line on Metal2 across it.
+
+The inner strip of each cross-coupled NMOS lies over a drain of the pair, so dp (and dn) is a
+Metal1 strip from one device to the other plus a Metal2 track to the second pair drain and the
+outer NMOS strip. The gates of a column have a poly bar on each device, joined in poly along the
+inner finger. The other side's output reaches them by one Metal2 line across the centre line.
+The two crossings are 0.9 um apart and sit low in the 2.3 um gap between the NMOS and the
+PMOS, because the upper one took extra load from the well edge. The output ports are labelled
+on the Metal1 column just above the NMOS, inp, inn and vdd on their Metal2 lines, clk on the
+Metal3 line and vss on the guard ring.
 
 Sizes and results
 -----------------
@@ -77,35 +101,54 @@ extracted rows, at each corner:
      - 34.7
      - at most 40
    * - kunslicer_latch
-     - 21.6 x 24.0
+     - 15.0 x 16.1
      - delay (ps)
-     - 308.9
-     - 536.8
-     - 552.2
-     - 190.7
-     - 567.7
+     - 201.8
+     - 384.1
+     - 372.8
+     - 121.6
+     - 367.2
      - at most 450
 
 The figures come from ``signoff run signoff/kunslicer_preamp.toml -j 2`` and ``signoff run
-signoff/kunslicer_latch.toml -j 2``, after ``make layout``; signoff does not build the layout.
-The latch misses its delay row at the three slow corners, because its outputs carry about 8 fF
-of wiring where the schematic assumed 1 fF; doc/failures.rst has the runs. In the whole slicer
-(signoff/kunslicer.toml, preamplifier and latch extracted, SR latch and DAC schematic), ``signoff
-sim signoff/kunslicer.toml delay --corner typ`` and ``cin --corner typ`` give the figures in the
-table below, against 228 ps and 28.5 fF with every block schematic.
+signoff/kunslicer_latch.toml -j 2``, after ``make layout``, since signoff does not build the
+layout. The latch's worst corner is 21 ps under the 405 ps that we aim for as a layout margin.
+Its delay is the slower of the two decisions, which differ by 22 ps at slow_cold in this
+bench (doc/failures.rst).
 
-.. list-table::
-   :header-rows: 1
+The latch's nets carry the wiring below, summed per net from build/extracted/kunslicer_latch.spice
+after ``signoff extract signoff/kunslicer_latch.toml kunslicer_latch``. The whole cell has
+17.4 fF (``kunslicer_latch.wiring_fF`` in the sign-off run), against about 8 fF on each output
+alone in the track and spine style.
 
-   * - Row at typ
-     - Schematic
-     - Preamplifier and latch extracted
-   * - delay
-     - 228 ps
-     - 314.2 ps
-   * - cin
-     - 28.5 fF
-     - 35.4 fF
+==================  ===========  ===========
+Net                 Wiring (fF)  Twin (fF)
+==================  ===========  ===========
+outp_n, outn_n      2.79         2.75
+dp, dn              2.33         2.32
+inp, inn            1.50         1.83
+tail                5.22
+clk                 4.23
+==================  ===========  ===========
+
+In the whole slicer (signoff/kunslicer.toml, preamplifier and latch extracted, SR latch and DAC
+schematic) ``signoff sim signoff/kunslicer.toml delay kickback --corner
+typ,slow_cold,slow_hot,fast_cold,slow_hot_lowres -j 2`` and ``signoff sim signoff/kunslicer.toml
+delay2g --corner typ`` give:
+
+===============  ==========  ==========
+Corner           Delay       Kickback
+===============  ==========  ==========
+typ              196.6 ps    1.34 mV
+slow_cold        367.1 ps    0.73 mV
+slow_hot         359.8 ps    0.75 mV
+fast_cold        120.2 ps    2.08 mV
+slow_hot_lowres  349.6 ps    0.81 mV
+===============  ==========  ==========
+
+The limits are 450 ps and 3 mV. Here the two decisions differ by 5 ps at most. At 2 GS/s
+(delay2g, typ) the delay is 203.9 ps, against the 250 ps stretch row, and ``signoff sim
+signoff/kunslicer.toml cin --corner typ`` gives 35.3 fF of input capacitance (at most 40 fF).
 
 Own rule check
 --------------
