@@ -337,9 +337,28 @@ cause is more likely the coupling from dp and dn into the outputs. The lower cro
 over the NMOS drains of both sides, and its output takes 0.06 fF more from its own node and
 0.05 fF more from the other node than the other output does. The input wiring changes the split
 by up to 35 ps in either direction. In the final layout inn carries 0.3 fF more coupling to the
-tail than inp, which happens to work against the crossings. Not fixed. A crossing in which
-both outputs change height at the centre line would remove most of the difference, with clk
-then moved to Metal4.
+tail than inp, which happens to work against the crossings.
+
+We then tried crossings in which both outputs change height at the centre line, so that each
+output runs high on its own side and low on the other. outn made the change on Metal2 and outp
+over Metal4, across the clock's Metal3 line. The same command gave:
+
+=====================================================  ========  ========
+Crossing that changes height                           Rise      Fall
+=====================================================  ========  ========
+at 0.5 um from the centre, inputs as in the final      384.1 ps  366.9 ps
+same, input stubs of equal length                      393.8 ps  359.2 ps
+same, at 0.8 um                                        387.5 ps  362.0 ps
+same, at 1.0 um                                        385.8 ps  362.2 ps
+at 1.0 um, Metal3 pads grown for DRC, inp line lower   389.4 ps  359.7 ps
+=====================================================  ========  ========
+
+The couplings between the nodes and the outputs then agreed within 0.02 fF, but outp took up
+to 0.07 fF more from clk than outn did, at its Metal4 hop and via stacks, and 0.1 fF more from
+vss. The outputs rose to 3.03 and 2.91 fF in the last row. None of these beat the final layout,
+so it was not taken. Not fixed. The split is 22 ps at slow_cold in the latch's own bench and
+1 ps in the whole slicer (doc/layout.rst). A next attempt would move clk off the centre line
+where the outputs cross.
 
 Small layout faults on the way
 ------------------------------
