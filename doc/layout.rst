@@ -49,7 +49,7 @@ The two halves of the latch are mirror images about a vertical centre line, and 
 that line on Metal3, from the tail's gate bar at the bottom to the clock line on Metal2 above
 the PMOS devices. From the bottom:
 
-- the clocked tail, its six drain strips joined by a Metal2 track over the device and its
+- the clocked tail, its three drain strips joined by a Metal2 track over the device and its
   sources brought out to the guard ring on Metal2,
 - the input lines, inp above inn, on Metal2,
 - the input pair in one diffusion of eight 1.5 um fingers (AABBAABB). The tail's drains sit
@@ -69,9 +69,19 @@ Metal1 strip from one device to the other plus a Metal2 track to the second pair
 outer NMOS strip. The gates of a column have a poly bar on each device, joined in poly along the
 inner finger. The other side's output reaches them by one Metal2 line across the centre line.
 The two crossings are 0.9 um apart and sit low in the 2.3 um gap between the NMOS and the
-PMOS, because the upper one took extra load from the well edge. The output ports are labelled
-on the Metal1 column just above the NMOS, inp, inn and vdd on their Metal2 lines, clk on the
-Metal3 line and vss on the guard ring.
+PMOS, because the upper one took extra load from the well edge.
+
+The ports are labelled in the top cell:
+
+==============  =======  ==========================================
+Port            Metal    Labelled on
+==============  =======  ==========================================
+outp_n, outn_n  Metal1   the output column, just above the NMOS
+inp, inn        Metal2   their lines under the pair
+clk             Metal3   the centre line
+vdd             Metal2   the line across the PMOS row
+vss             Metal1   the guard ring
+==============  =======  ==========================================
 
 Sizes and results
 -----------------
@@ -122,7 +132,7 @@ after ``signoff extract signoff/kunslicer_latch.toml kunslicer_latch``. The whol
 alone in the track and spine style.
 
 ==================  ===========  ===========
-Net                 Wiring (fF)  Twin (fF)
+Nets                First (fF)   Second (fF)
 ==================  ===========  ===========
 outp_n, outn_n      2.79         2.75
 dp, dn              2.33         2.32

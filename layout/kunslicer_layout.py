@@ -606,7 +606,7 @@ def latch(layout):
         block.box(METAL1, x - 0.08, tail_top, x + 0.08, pair_y)
         block.via("Metal1", "Metal2", x, tail_track)
 
-    # input pair in one diffusion, AABBAABB, gates split between two bars
+    # input pair in one diffusion, AABBAABB, one gate bar a unit
     both = {"w": 2 * size["pair"]["w"], "l": size["pair"]["l"], "ng": 2 * size["pair"]["ng"]}
     child = block.variant("nmos", mos_params(both))
     width = block.shapes_of(child, pya.DCplxTrans(), ACTIV)[0].width()
@@ -657,8 +657,8 @@ def latch(layout):
     # The two sides are mirror images. Their node tracks and output crossings sit at two
     # heights, swapped between the sides, so every wire of one side has its twin on the other.
     # The crossings are 0.9 um apart because at minimum space they coupled the outputs by
-    # 0.4 fF more. The gap is tall enough to keep the upper one clear of the well edge, which
-    # otherwise loaded that output with 0.3 fF more than the other.
+    # 0.4 fF more. The upper one still takes extra load from the well edge, so both sit 0.3 um
+    # below the middle of the gap, which brings the outputs within 0.03 fF of each other.
     middle = (cross_top + pmos_y) / 2 - 0.3
     sides = [Half(block, 1, ("outp_n", "outn_n", "dp"), pair_top + 0.35, middle + 0.45, middle - 0.45),
              Half(block, -1, ("outn_n", "outp_n", "dn"), pair_top + 0.8, middle - 0.45, middle + 0.45)]
