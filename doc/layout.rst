@@ -159,6 +159,9 @@ slow_hot_lowres  349.6 ps    0.81 mV
 The limits are 450 ps and 3 mV. Here the two decisions differ by 5 ps at most. At 2 GS/s
 (delay2g, typ) the delay is 203.9 ps, against the 250 ps stretch row, and ``signoff sim
 signoff/kunslicer.toml cin --corner typ`` gives 35.3 fF of input capacitance (at most 40 fF).
+``signoff sim signoff/kunslicer.toml hysteresis --corner slow_cold --samples 0`` gives 1.25 mV
+(trip points +0.51 mV after a 0 and -0.74 mV after a 1), against 0.99 mV on the schematic and
+the +-0.5 mV target, which is not met (doc/failures.rst).
 
 Own rule check
 --------------
