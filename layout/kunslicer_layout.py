@@ -4,20 +4,22 @@ import pya
 
 # preamplifier sizes (netlist/kunslicer_preamp.spice), split into the units drawn
 PREAMP = {
-    "pair": {"w": 9.0, "l": 0.3, "ng": 4},
+    "pair": {"w": 10.0, "l": 0.3, "ng": 4},
     "cascode": {"w": 8.0, "l": 0.3, "ng": 2},
-    "ref": {"w": 30.0, "l": 0.5, "ng": 12},
-    "tail": {"w": 100.0, "l": 0.5, "ng": 40},
-    "split": {"w": 2.5, "l": 0.5, "ng": 1},
-    "replica": {"w": 0.7, "l": 0.3, "ng": 1},
+    "ref": {"w": 60.0, "l": 0.5, "ng": 24},
+    "tail": {"w": 165.0, "l": 0.5, "ng": 66},
+    "split": {"w": 5.0, "l": 0.5, "ng": 2},
+    "replica": {"w": 0.55, "l": 0.3, "ng": 1},
     "pmirror": {"w": 2.0, "l": 0.5, "ng": 1},
+    "pout": {"w": 1.6, "l": 0.5, "ng": 1},
+    "bleed": {"w": 5.9, "l": 0.5, "ng": 2},
     "nbias": {"w": 7.0, "l": 6.0, "ng": 14},
-    "rload": {"w": 1.0, "l": 13.8},
+    "rload": {"w": 0.5, "l": 7.2},
     "rfeed": {"w": 0.5, "l": 14.0},
-    "rshift": {"w": 0.5, "l": 46.0},
+    "rshift": {"w": 0.5, "l": 11.0},
     "ccasc": {"w": 18.2, "l": 18.2},
     "cnbias": {"w": 18.2, "l": 18.2},
-    "mirror_fingers": 4,
+    "mirror_fingers": 6,
     "nbias_units": 2,
 }
 
@@ -370,7 +372,7 @@ def preamp(layout):
     tail_unit = unit(size["tail"], size["tail"]["ng"] // fingers)
     ref_unit = unit(size["ref"], size["ref"]["ng"] // fingers)
     dummy = {"w": tail_unit["w"] / fingers, "l": tail_unit["l"], "ng": 1}
-    for pattern in ("DTTRTSTTD", "DTRTTTRTD"):
+    for pattern in ("DTTRTTRTTD", "DTRTSTTRTD"):
         row = floor.row(tracks(["vss", "tail", "ibias", "pmirror"], ["ibias", "vss"]))
         for letter in pattern:
             if letter == "T":
@@ -427,12 +429,17 @@ def preamp(layout):
 
     # PMOS mirror in its own well, with the well tie
     floor.y += 1.0
-    row = floor.row(tracks(["vdd", "pmirror", "nbias"], ["pmirror", "vdd"]))
+    row = floor.row(tracks(["vdd", "pmirror", "nbias", "drain_n", "drain_p"], ["pmirror", "vdd"]))
     start = row.x
     dummy_p = {"w": size["pmirror"]["w"], "l": size["pmirror"]["l"], "ng": 1}
+    bleed_unit = unit(size["bleed"], size["bleed"]["ng"])
     row.mos("pmos", dummy_p, "vdd", "vdd", "vdd")
+    row.mos("pmos", bleed_unit, "drain_n", "pmirror", "vdd")
+    row.mos("pmos", bleed_unit, "drain_p", "pmirror", "vdd")
     row.mos("pmos", size["pmirror"], "pmirror", "pmirror", "vdd")
-    row.mos("pmos", size["pmirror"], "nbias", "pmirror", "vdd")
+    row.mos("pmos", size["pout"], "nbias", "pmirror", "vdd")
+    row.mos("pmos", bleed_unit, "drain_p", "pmirror", "vdd")
+    row.mos("pmos", bleed_unit, "drain_n", "pmirror", "vdd")
     row.mos("pmos", dummy_p, "vdd", "vdd", "vdd")
     row.gap(0.6)
     row.tap("ntap1", "vdd", 1.0)
