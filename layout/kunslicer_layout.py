@@ -346,13 +346,45 @@ def placed(row, pattern, devices):
         row.mos(kind, size, drain, gate, source)
 
 
+METAL4_PIN = (50, 2)
+METAL4_TEXT = (50, 25)
+INPUT_WIDTH = 0.2
+
+
+def lift(block, row, key, x):
+    """Take a gate from its Metal1 stub up to Metal4, with no Metal2 track or spine."""
+    row.reach.pop(key)
+    y = row.tracks[key]
+    block.via("Metal2", "Metal4", x, y)
+    # the via pads alone are below the Metal2 and Metal3 minimum area
+    for spec in (METAL2, METAL3):
+        block.box(spec, x - 0.375, y - 0.1, x + 0.375, y + 0.1)
+    return y
+
+
+def input_line(block, net, points, join_x):
+    """Metal4 lines through a net's gate lifts, joined at one end and labelled there."""
+    rows = sorted(set(y for _, y in points))
+    for y in rows:
+        xs = [x for x, level in points if level == y] + [join_x]
+        block.box(METAL4, min(xs) - 0.145, y - INPUT_WIDTH / 2, max(xs) + 0.145, y + INPUT_WIDTH / 2)
+    low, high = rows[0] - INPUT_WIDTH / 2, rows[-1] + INPUT_WIDTH / 2
+    block.box(METAL4, join_x - 0.1, low, join_x + 0.1, high)
+    block.box(METAL4_PIN, join_x - 0.1, low, join_x + 0.1, high)
+    middle = pya.DPoint(join_x, (rows[0] + rows[-1]) / 2)
+    for spec in (METAL4_PIN, METAL4_TEXT):
+        block.cell.shapes(block.layer(spec)).insert(pya.DText(net, pya.DTrans(middle.x, middle.y)))
+
+
 def preamp(layout):
     size = PREAMP
     block = Block(layout, "kunslicer_preamp",
                   ["inp", "inn", "outp", "outn", "ibias", "nbias", "vdd", "vss"])
-    # the inputs are kept apart by vss, since their coupling counts twice in a differential drive
-    for net in ["inp", "vss", "inn", "vdd", "outp", "outn", "ibias", "nbias",
-                "tail", "drain_n", "drain_p", "casc", "replica", "pmirror"]:
+    # Spines from the block outward. Each signal spine lies between quiet ones (supplies,
+    # bypassed or diode nodes), since the pairs drain_n, drain_p and outp, outn swing
+    # in antiphase and their coupling counts twice. The inputs have no spines.
+    for net in ["vss", "drain_n", "casc", "drain_p", "vdd", "outn", "nbias", "outp",
+                "ibias", "tail", "replica", "pmirror", "inp", "inn"]:
         block.net(net)
     floor = Floor(block)
 
@@ -385,22 +417,38 @@ def preamp(layout):
                 row.mos("nmos", dummy, "vss", "vss", "vss")
         floor.close(row)
 
-    # input pair, ABBA over BAAB, dummies at both ends
+    # Input pair, ABBA over BAAB, dummies at both ends. The gates go straight up to
+    # Metal4 lines, inp at the gate bars and inn below, 0.77 um apart with the vss gate
+    # track of the dummies on Metal2 under the gap. Drain tracks have vss on both sides.
     pair_unit = unit(size["pair"], size["pair"]["ng"])
+    pair_dummy = {"w": pair_unit["w"], "l": pair_unit["l"], "ng": 1}
+    offsets = tracks(["tail", "shield:vss", "drain_n", "guard:vss", "drain_p", "vss"])
+    offsets.update({GATE + "inp": -0.33, GATE + "vss": -0.8, GATE + "inn": -1.3})
+    lifts = {"inp": [], "inn": []}
+    pair_rows = []
     for pattern in ("DABBAD", "DBAABD"):
-        row = floor.row(tracks(["tail", "drain_n", "drain_p", "vss"], ["inp", "vss", "inn"]))
+        row = floor.row(offsets)
+        first = row.x
         for letter in pattern:
-            if letter == "A":
-                row.mos("nmos", pair_unit, "drain_n", "inp", "tail")
-            elif letter == "B":
-                row.mos("nmos", pair_unit, "drain_p", "inn", "tail")
-            else:
-                row.mos("nmos", {"w": pair_unit["w"], "l": pair_unit["l"], "ng": 1}, "vss", "vss", "vss")
+            if letter == "D":
+                row.mos("nmos", pair_dummy, "vss", "vss", "vss")
+                continue
+            net = "inp" if letter == "A" else "inn"
+            row.mos("nmos", pair_unit, "drain_n" if letter == "A" else "drain_p", net, "tail")
+            x = row.reach[GATE + net][0]
+            lifts[net].append((x, lift(block, row, GATE + net, x)))
+        for key in ("shield:vss", "guard:vss", "vss"):
+            row.shield(key, first)
+        pair_rows.append((first, row.x - UNIT_GAP))
         floor.close(row)
+    input_line(block, "inp", lifts["inp"], min(left for left, _ in pair_rows) - 0.6)
+    input_line(block, "inn", lifts["inn"], max(right for _, right in pair_rows) + 0.6)
 
     # cascodes interleaved, then the bias replica
     cascode_unit = unit(size["cascode"], size["cascode"]["ng"])
-    row = floor.row(tracks(["drain_n", "drain_p", "outn", "outp", "vss", "casc", "replica"], ["casc", "vss"]))
+    row = floor.row(tracks(["drain_n", "shield:vss", "drain_p", "guard:vss", "outn", "vss",
+                            "outp", "casc", "replica"], ["casc", "vss"]))
+    first = row.x
     for letter in "DABBAD":
         if letter == "A":
             row.mos("nmos", cascode_unit, "outn", "casc", "drain_n")
@@ -408,28 +456,15 @@ def preamp(layout):
             row.mos("nmos", cascode_unit, "outp", "casc", "drain_p")
         else:
             row.mos("nmos", {"w": cascode_unit["w"], "l": cascode_unit["l"], "ng": 1}, "vss", "vss", "vss")
+    for key in ("shield:vss", "guard:vss", "vss"):
+        row.shield(key, first)
     row.gap(1.0)
     row.mos("nmos", size["replica"], "casc", "casc", "replica")
     floor.close(row)
 
-    # loads side by side, feed resistor apart
-    height = max(size["rload"]["l"], size["rfeed"]["l"]) + 0.5
-    row = floor.row(dict(tracks(["outn", "outp", "casc"], above=height), vdd=-0.75))
-    resistor(block, row, size["rload"], "vdd", "outn")
-    resistor(block, row, size["rload"], "vdd", "outp")
-    row.gap(2.0)
-    resistor(block, row, size["rfeed"], "vdd", "casc")
-    floor.close(row)
-
-    # bypass capacitors, tracks below
-    row = floor.row({"vss": -1.4, "casc": -2.6, "nbias": -3.8})
-    capacitor(block, row, size["ccasc"], "casc", "vss")
-    capacitor(block, row, size["cnbias"], "nbias", "vss")
-    floor.close(row, row.y + size["ccasc"]["l"] + 0.6)
-
-    # PMOS mirror in its own well, with the well tie
+    # PMOS mirror and bleed pair in their well, next to the cascode sources
     floor.y += 1.0
-    row = floor.row(tracks(["vdd", "pmirror", "nbias", "drain_n", "drain_p"], ["pmirror", "vdd"]))
+    row = floor.row(tracks(["vdd", "drain_n", "pmirror", "drain_p", "nbias"], ["pmirror", "vdd"]))
     start = row.x
     dummy_p = {"w": size["pmirror"]["w"], "l": size["pmirror"]["l"], "ng": 1}
     bleed_unit = unit(size["bleed"], size["bleed"]["ng"])
@@ -444,6 +479,25 @@ def preamp(layout):
     row.gap(0.6)
     row.tap("ntap1", "vdd", 1.0)
     floor.well(row, start)
+
+    # loads side by side, feed resistor apart; output tracks just above the loads
+    load_top = size["rload"]["l"] + 0.5
+    feed_top = size["rfeed"]["l"] + 0.5
+    row = floor.row({"outn": load_top - 0.05, "shield:vss": load_top + 0.37, "outp": load_top + 0.79,
+                     "casc": feed_top - 0.05, "vdd": -1.0})
+    first = row.x
+    resistor(block, row, size["rload"], "vdd", "outn")
+    resistor(block, row, size["rload"], "vdd", "outp")
+    row.shield("shield:vss", first)
+    row.gap(2.0)
+    resistor(block, row, size["rfeed"], "vdd", "casc")
+    floor.close(row)
+
+    # bypass capacitors, tracks below
+    row = floor.row({"vss": -1.4, "casc": -2.6, "nbias": -3.8})
+    capacitor(block, row, size["ccasc"], "casc", "vss")
+    capacitor(block, row, size["cnbias"], "nbias", "vss")
+    floor.close(row, row.y + size["ccasc"]["l"] + 0.6)
     return floor.finish()
 
 
