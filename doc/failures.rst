@@ -399,3 +399,68 @@ casc raised, DAC unit 0.8 of the diode) meets the 50 mV mark at every corner and
 (slow_hot_lowres, xmtail), 53.1 mV (slow_hot, xmin_n) and 59.0 mV (ff_hot_low, xmcas_n). The
 schematic cin is 32.5 fF at fast_cold. The price is about 9% of gain and a 436.0 ps delay at
 slow_hot_lowres (417.9 ps before).
+
+Re-biased preamplifier drawn in the old floorplan
+-------------------------------------------------
+
+The first layout at the new sizes kept the old floorplan, with the bleed pair added to the PMOS
+row at the top of the block. ``signoff run signoff/kunslicer_preamp.toml -j 2`` passed, but
+with 37.99 fF at fast_cold, against our target of 38 fF. The extracted netlist (``signoff
+extract signoff/kunslicer_preamp.toml kunslicer_preamp``) showed where the wiring went:
+
+=======================  =========  =========================================================
+Net                      Wiring     Largest parts
+=======================  =========  =========================================================
+inp                      7.8 fF     vss 5.1 fF, tail 2.2 fF (its gate track next to the tail
+                                    track)
+inn                      6.9 fF     vss 6.1 fF
+drain_n                  37.5 fF    drain_p 18.4 fF, tail 7.1 fF, nbias 5.3 fF
+drain_p                  34.6 fF    drain_n 18.4 fF, vss 6.1 fF
+outp, outn               12.9 fF,   each other 5.4 fF
+                         11.2 fF
+=======================  =========  =========================================================
+
+The drain_n and drain_p spines ran side by side from the input pair to the top of the block, and
+the output tracks and spines were neighbours too. Both pairs swing in antiphase, so that
+coupling counts twice.
+
+Fix: the gates of the input pair go straight up to Metal4 lines (inp at the gate bars, inn
+0.97 um below), with no Metal2 track or spine. Every drain and output track lies between vss
+shield tracks, and each of their spines lies between quiet spines (vss, casc, vdd, nbias,
+ibias). The PMOS row moved down beside the cascode row, which shortens the drain spines. The
+same run then gave 35.64 fF at fast_cold, with inp 4.0 fF, inn 4.0 fF, drain_n 23.6 fF,
+drain_p 22.4 fF, outp 10.1 fF and outn 10.3 fF of wiring.
+
+Output tracks too close to the resistor pads
+--------------------------------------------
+
+With the loads at 7.2 um, the output tracks first sat 0.2 um above the top of the loads, as
+before. ``signoff run signoff/kunslicer_preamp.toml -j 2`` failed M1.b (0.165 um notch between
+the resistor's top pad and the via pad of the track), and the same at the feed resistor. Fix:
+the tracks of outn and casc now sit over the top pads, so that both pads merge.
+
+Drawn preamplifier wiring cuts the bandwidth (open)
+---------------------------------------------------
+
+``signoff sim signoff/kunslicer.toml headroom --corner slow_cold --samples 0 --schematic``
+gives a bandwidth of 1.38 GHz at code 31. With the blocks extracted the same bench stops,
+because it probes the preamplifier's devices by name (xmin_p and so on), and the extracted
+netlist has other names. We ran a copy of its run folder
+(``signoff sim signoff/kunslicer.toml headroom --corner slow_cold,slow_hot_lowres --samples 0
+-j 2 --out build/runs/headroom_extracted``) with the preamplifier probes taken out:
+
+================================================  ==========
+Copy of the slow_cold run, preamplifier wiring    Bandwidth
+================================================  ==========
+as extracted                                      0.884 GHz
+capacitors on outp and outn deleted               1.099 GHz
+capacitors on drain_n and drain_p deleted         1.049 GHz
+every preamplifier capacitor deleted              1.374 GHz
+================================================  ==========
+
+The same copy at slow_hot_lowres gave 0.949 GHz. Junction areas made no difference in the
+copy with the capacitors deleted. The drain_n and drain_p wiring (about 23 fF each) sits at
+the cascode sources, where the bleed has lowered the cascode current and with it their gm. Their tracks and spines from the pair to the cascodes and on to the bleed pair
+are the long part. Not fixed. A layout with each pair unit under its own cascode unit (the
+drain joined by a short Metal1 run, no track or spine) and the bleed devices beside them would
+remove most of it. The headroom bench also needs a way to run on the extracted block.

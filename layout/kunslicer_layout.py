@@ -418,7 +418,7 @@ def preamp(layout):
         floor.close(row)
 
     # Input pair, ABBA over BAAB, dummies at both ends. The gates go straight up to
-    # Metal4 lines, inp at the gate bars and inn below, 0.77 um apart with the vss gate
+    # Metal4 lines, inp at the gate bars and inn 0.97 um below, with the vss gate
     # track of the dummies on Metal2 under the gap. Drain tracks have vss on both sides.
     pair_unit = unit(size["pair"], size["pair"]["ng"])
     pair_dummy = {"w": pair_unit["w"], "l": pair_unit["l"], "ng": 1}
