@@ -376,22 +376,78 @@ def input_line(block, net, points, join_x):
         block.cell.shapes(block.layer(spec)).insert(pya.DText(net, pya.DTrans(middle.x, middle.y)))
 
 
+METAL2_PIN = (10, 2)
+METAL2_TEXT = (10, 25)
+
+# cascode stacked on a pair unit: active gap, gate contact offset from the pair drain
+STACK_GAP = 0.95
+GATE_OFFSET = 0.43
+
+
+def strip_centres(block, kind, size, x, y):
+    child = block.variant(kind, mos_params(size))
+    trans = pya.DCplxTrans(1.0, 0, False, x, y)
+    return [b.center().x for b in block.shapes_of(child, trans, METAL1)]
+
+
+def local_track(block, net, y, left, right, label=False):
+    """Metal2 track that stays inside the block, with no spine."""
+    block.box(METAL2, left - 0.145, y - 0.1, right + 0.145, y + 0.1)
+    if label:
+        block.box(METAL2_PIN, left - 0.145, y - 0.1, right + 0.145, y + 0.1)
+        for spec in (METAL2_PIN, METAL2_TEXT):
+            block.cell.shapes(block.layer(spec)).insert(
+                pya.DText(net, pya.DTrans((left + right) / 2, y)))
+
+
+def drop(block, x, low, high):
+    block.box(METAL1, x - 0.08, low, x + 0.08, high)
+
+
+def cascode_on(block, size, drain_x, pair_top):
+    """Cascode unit right above a pair unit, its source strip on the pair's drain strip.
+
+    The gate is contacted below the active, beside the drain run, so that the run stays
+    one straight Metal1 strip. Returns the gate contact and the cascode drain strip."""
+    base = pair_top + STACK_GAP
+    strips = strip_centres(block, "nmos", size, 0.0, 0.0)
+    x = drain_x - strips[0]
+    block.pcell("nmos", mos_params(size), x, base)
+    drop(block, drain_x, pair_top, base)
+
+    # gate poly brought down to a contact clear of the pair's poly
+    fingers = block.shapes_of(block.variant("nmos", mos_params(size)),
+                              pya.DCplxTrans(1.0, 0, False, x, base), POLY)
+    gate_x = drain_x + GATE_OFFSET
+    contact_y = pair_top + 0.59
+    block.box(POLY, fingers[0].left, pair_top + 0.38, gate_x + 0.15, base - 0.15)
+    block.via("GatPoly", "Metal1", gate_x, contact_y)
+    # the contact pads alone are below the Metal1 minimum area
+    block.box(METAL1, gate_x - 0.145, contact_y - 0.16, gate_x + 0.145, contact_y + 0.16)
+    block.via("Metal1", "Metal2", gate_x, contact_y)
+    return gate_x, contact_y, x + strips[1], base + size["w"]
+
+
 def preamp(layout):
     size = PREAMP
     block = Block(layout, "kunslicer_preamp",
                   ["inp", "inn", "outp", "outn", "ibias", "nbias", "vdd", "vss"])
-    # Spines from the block outward. Each signal spine lies between quiet ones (supplies,
-    # bypassed or diode nodes), since the pairs drain_n, drain_p and outp, outn swing
-    # in antiphase and their coupling counts twice. The inputs have no spines.
-    for net in ["vss", "drain_n", "casc", "drain_p", "vdd", "outn", "nbias", "outp",
-                "ibias", "tail", "replica", "pmirror", "inp", "inn"]:
+    # Spines from the block outward. drain_n, drain_p, outp and outn stay inside the
+    # pair and cascode columns, and the inputs go up to Metal4, so none of them has a spine.
+    for net in ["vss", "casc", "vdd", "nbias", "ibias", "tail", "replica", "pmirror"]:
         block.net(net)
     floor = Floor(block)
 
-    # bias mirror of the DAC, long fingers
+    # bias mirror of the DAC, long fingers; the cascode bias replica beside the first unit
     for index in range(size["nbias_units"]):
-        row = floor.row(tracks(["vss", "nbias"], ["nbias"]))
+        if index == 0:
+            row = floor.row(tracks(["vss", "nbias", "replica", "casc"], ["nbias", "casc"]))
+        else:
+            row = floor.row(tracks(["vss", "nbias"], ["nbias"]))
         row.mos("nmos", unit(size["nbias"], size["nbias_units"]), "nbias", "nbias", "vss")
+        if index == 0:
+            row.gap(1.0)
+            row.mos("nmos", size["replica"], "casc", "casc", "replica")
         floor.close(row)
 
     # level shift of the cascode bias
@@ -417,80 +473,115 @@ def preamp(layout):
                 row.mos("nmos", dummy, "vss", "vss", "vss")
         floor.close(row)
 
-    # Input pair, ABBA over BAAB, dummies at both ends. The gates go straight up to
-    # Metal4 lines, inp at the gate bars and inn 0.97 um below, with the vss gate
-    # track of the dummies on Metal2 under the gap. Drain tracks have vss on both sides.
-    pair_unit = unit(size["pair"], size["pair"]["ng"])
-    pair_dummy = {"w": pair_unit["w"], "l": pair_unit["l"], "ng": 1}
-    offsets = tracks(["tail", "shield:vss", "drain_n", "guard:vss", "drain_p", "vss"])
-    offsets.update({GATE + "inp": -0.33, GATE + "vss": -0.8, GATE + "inn": -1.3})
-    lifts = {"inp": [], "inn": []}
-    pair_rows = []
-    for pattern in ("DABBAD", "DBAABD"):
-        row = floor.row(offsets)
-        first = row.x
-        for letter in pattern:
-            if letter == "D":
-                row.mos("nmos", pair_dummy, "vss", "vss", "vss")
-                continue
-            net = "inp" if letter == "A" else "inn"
-            row.mos("nmos", pair_unit, "drain_n" if letter == "A" else "drain_p", net, "tail")
-            x = row.reach[GATE + net][0]
-            lifts[net].append((x, lift(block, row, GATE + net, x)))
-        for key in ("shield:vss", "guard:vss", "vss"):
-            row.shield(key, first)
-        pair_rows.append((first, row.x - UNIT_GAP))
-        floor.close(row)
-    input_line(block, "inp", lifts["inp"], min(left for left, _ in pair_rows) - 0.6)
-    input_line(block, "inn", lifts["inn"], max(right for _, right in pair_rows) + 0.6)
-
-    # cascodes interleaved, then the bias replica
-    cascode_unit = unit(size["cascode"], size["cascode"]["ng"])
-    row = floor.row(tracks(["drain_n", "shield:vss", "drain_p", "guard:vss", "outn", "vss",
-                            "outp", "casc", "replica"], ["casc", "vss"]))
-    first = row.x
-    for letter in "DABBAD":
-        if letter == "A":
-            row.mos("nmos", cascode_unit, "outn", "casc", "drain_n")
-        elif letter == "B":
-            row.mos("nmos", cascode_unit, "outp", "casc", "drain_p")
-        else:
-            row.mos("nmos", {"w": cascode_unit["w"], "l": cascode_unit["l"], "ng": 1}, "vss", "vss", "vss")
-    for key in ("shield:vss", "guard:vss", "vss"):
-        row.shield(key, first)
-    row.gap(1.0)
-    row.mos("nmos", size["replica"], "casc", "casc", "replica")
-    floor.close(row)
-
-    # PMOS mirror and bleed pair in their well, next to the cascode sources
+    # PMOS mirror of the DAC bias
     floor.y += 1.0
-    row = floor.row(tracks(["vdd", "drain_n", "pmirror", "drain_p", "nbias"], ["pmirror", "vdd"]))
+    row = floor.row(tracks(["vdd", "pmirror", "nbias"], ["pmirror", "vdd"]))
     start = row.x
     dummy_p = {"w": size["pmirror"]["w"], "l": size["pmirror"]["l"], "ng": 1}
-    bleed_unit = unit(size["bleed"], size["bleed"]["ng"])
     row.mos("pmos", dummy_p, "vdd", "vdd", "vdd")
-    row.mos("pmos", bleed_unit, "drain_n", "pmirror", "vdd")
-    row.mos("pmos", bleed_unit, "drain_p", "pmirror", "vdd")
     row.mos("pmos", size["pmirror"], "pmirror", "pmirror", "vdd")
     row.mos("pmos", size["pout"], "nbias", "pmirror", "vdd")
-    row.mos("pmos", bleed_unit, "drain_p", "pmirror", "vdd")
-    row.mos("pmos", bleed_unit, "drain_n", "pmirror", "vdd")
     row.mos("pmos", dummy_p, "vdd", "vdd", "vdd")
     row.gap(0.6)
     row.tap("ntap1", "vdd", 1.0)
     floor.well(row, start)
 
-    # loads side by side, feed resistor apart; output tracks just above the loads
-    load_top = size["rload"]["l"] + 0.5
-    feed_top = size["rfeed"]["l"] + 0.5
-    row = floor.row({"outn": load_top - 0.05, "shield:vss": load_top + 0.37, "outp": load_top + 0.79,
-                     "casc": feed_top - 0.05, "vdd": -1.0})
-    first = row.x
-    resistor(block, row, size["rload"], "vdd", "outn")
-    resistor(block, row, size["rload"], "vdd", "outp")
-    row.shield("shield:vss", first)
-    row.gap(2.0)
-    resistor(block, row, size["rfeed"], "vdd", "casc")
+    # Input pair ABBA between dummies, each unit under its own cascode, and a bleed pair
+    # in a well at each end. The bleeds repeat in the same order (drain_n, drain_p) at
+    # both ends, so that the two drain tracks come out exactly as long.
+    pair_unit = unit(size["pair"], 2)
+    pair_dummy = {"w": pair_unit["w"] / pair_unit["ng"], "l": pair_unit["l"], "ng": 1}
+    cascode_unit = unit(size["cascode"], size["cascode"]["ng"])
+    bleed_unit = unit(size["bleed"], size["bleed"]["ng"])
+    offsets = tracks(["vss", "tail", "drain_n"])
+    offsets.update({"drain_p": 1.88, "vdd": 2.30, GATE + "inp": -0.33, GATE + "vss": -0.8,
+                    GATE + "inn": -1.3, GATE + "pmirror": -1.9})
+    row = floor.row(offsets)
+    pair_top = row.y + pair_unit["w"] / pair_unit["ng"]
+
+    def bleeds():
+        first = len(row.implant)
+        well_left = row.x - 0.31
+        row.mos("pmos", bleed_unit, "drain_n", "pmirror", "vdd")
+        row.mos("pmos", bleed_unit, "drain_p", "pmirror", "vdd")
+        implant = pya.DBox()
+        for shape in row.implant[first:]:
+            implant += shape
+        block.box(PSD, implant.left, implant.bottom, implant.right, implant.top)
+        return well_left, row.x - UNIT_GAP + 0.31
+
+    row.tap("ntap1", "vdd", 1.0)
+    _, well_right = bleeds()
+    block.box(NWELL, -0.3, row.y - 0.31, well_right, row.y + bleed_unit["w"] + 0.31)
+    row.gap(0.8)
+
+    lifts = {"inp": [], "inn": []}
+    columns = []
+    pair_left = row.x
+    for letter in "DABBAD":
+        if letter == "D":
+            row.mos("nmos", pair_dummy, "vss", "vss", "vss")
+            continue
+        net = "inp" if letter == "A" else "inn"
+        drain = "drain_n" if letter == "A" else "drain_p"
+        drain_x = strip_centres(block, "nmos", pair_unit, row.x, row.y)[1]
+        row.mos("nmos", pair_unit, drain, net, "tail")
+        x = row.reach[GATE + net][0]
+        lifts[net].append((x, lift(block, row, GATE + net, x)))
+        columns.append((letter, cascode_on(block, cascode_unit, drain_x, pair_top)))
+    pair_right = row.x - UNIT_GAP
+    row.gap(0.8)
+
+    well_left, _ = bleeds()
+    row.gap(0.6)
+    row.tap("ntap1", "vdd", 1.0)
+    # The kit grows a buried layer under wide wells; a well edge 0.7 um past the tap, as
+    # on the left, keeps its union with the tap's own buried layer 1 um wide (NBL.a).
+    block.box(NWELL, well_left, row.y - 0.31, row.x - 0.1, row.y + bleed_unit["w"] + 0.31)
+
+    input_line(block, "inp", lifts["inp"], pair_left - 0.6)
+    input_line(block, "inn", lifts["inn"], pair_right + 0.6)
+
+    # drain tracks, no spines
+    for net in ("drain_n", "drain_p"):
+        low, high = row.reach.pop(net)
+        local_track(block, net, row.tracks[net], low, high)
+
+    # cascode gates on one track in the gap between pair and cascodes
+    gate_xs = [gate_x for _, (gate_x, _, _, _) in columns]
+    row.tracks["gap:casc"] = columns[0][1][1]
+    row.reach["gap:casc"] = (min(gate_xs), max(gate_xs))
+
+    # Outputs straight up from the cascode drains to two tracks, the loads standing on
+    # them. Both tracks span the same columns, so that outp and outn match.
+    cascode_top = columns[0][1][3]
+    out_y = {"outn": cascode_top + 0.35, "outp": cascode_top + 1.19}
+    drains = {"outn": [], "outp": []}
+    for letter, (_, _, drain_x, _) in columns:
+        net = "outn" if letter == "A" else "outp"
+        drains[net].append(drain_x)
+        drop(block, drain_x, cascode_top, out_y[net] + 0.105)
+        block.via("Metal1", "Metal2", drain_x, out_y[net])
+    left = min(drains["outn"] + drains["outp"])
+    right = max(drains["outn"] + drains["outp"])
+    for net in ("outn", "outp"):
+        local_track(block, net, out_y[net], left, right, label=True)
+    floor.close(row, out_y["outp"] + 0.105, tie=False)
+
+    # loads over the first two columns (outn, then outp), feed resistor at the left end
+    # the bottom pads clear the via pads of the outp track by the Metal1 space
+    load_y = out_y["outp"] + 0.8
+    load_top = size["rload"]["l"] + 0.48
+    feed_top = size["rfeed"]["l"] + 0.48
+    row = Row(block, load_y, {"load:vdd": load_top, "feed:vdd": feed_top, "feed:casc": -0.28}, 0.0)
+    floor.rows.append(row)
+    resistor(block, row, size["rfeed"], "feed:casc", "feed:vdd")
+    params = {"w": um(size["rload"]["w"]), "l": um(size["rload"]["l"]), "b": "0"}
+    for net, drain_x in (("outn", drains["outn"][0]), ("outp", drains["outp"][0])):
+        child, trans = block.pcell("rppd", params, drain_x - size["rload"]["w"] / 2, load_y)
+        pads = sorted(block.shapes_of(child, trans, METAL1), key=lambda b: b.bottom)
+        drop(block, drain_x, out_y[net] - 0.105, pads[0].bottom + 0.01)
+        block.connect(row, "load:vdd", drain_x, pads[-1].bottom, pads[-1].top)
     floor.close(row)
 
     # bypass capacitors, tracks below
