@@ -438,16 +438,16 @@ def preamp(layout):
         block.net(net)
     floor = Floor(block)
 
-    # bias mirror of the DAC, long fingers; the cascode bias replica beside the first unit
+    # Bias mirror of the DAC, long fingers. The cascode bias replica sits ahead of the
+    # first unit, next to the spines, so that its tracks do not run over the mirror.
     for index in range(size["nbias_units"]):
         if index == 0:
             row = floor.row(tracks(["vss", "nbias", "replica", "casc"], ["nbias", "casc"]))
+            row.mos("nmos", size["replica"], "casc", "casc", "replica")
+            row.gap(1.0)
         else:
             row = floor.row(tracks(["vss", "nbias"], ["nbias"]))
         row.mos("nmos", unit(size["nbias"], size["nbias_units"]), "nbias", "nbias", "vss")
-        if index == 0:
-            row.gap(1.0)
-            row.mos("nmos", size["replica"], "casc", "casc", "replica")
         floor.close(row)
 
     # level shift of the cascode bias
