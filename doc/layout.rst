@@ -31,28 +31,34 @@ The pictures were made by ``make layout-png``.
 Preamplifier
 ------------
 
-From the bottom: the DAC bias mirror (two units of seven 6 um fingers), the level-shift
-resistor lying along the block, the tail mirror in two rows (reference and split units spread
-through the tail units, six 2.5 um fingers each), the input pair in two rows, ABBA over BAAB
-with a dummy at each end, the cascodes in ABBA with the bias replica beside them, the PMOS
-mirror of the DAC bias and the bleed pair in one well, the load and feed resistors, and the two
-0.5 pF MIM capacitors. The bleed units are placed symmetrically about the PMOS diode (bleed
-drain_n, drain_p, diode, DAC output, drain_p, drain_n), and the well sits right above the
-cascodes, so the drain_n and drain_p spines stay short.
+From the bottom: the DAC bias mirror (two units of seven 6 um fingers, with the cascode bias
+replica ahead of the first), the level-shift resistor lying along the block, the tail mirror in
+two rows (reference and split units spread through the tail units, six 2.5 um fingers each),
+the PMOS mirror of the DAC bias in its own well, the input pair with the cascodes stacked on it,
+the load and feed resistors, and the two 0.5 pF MIM capacitors.
 
-The inputs leave the common spine and track scheme. Each gate of the pair goes straight up
-to Metal4 through a via stack, and one Metal4 line a net (0.2 um wide) joins the gates of a
-row: inp at the gate bars, inn 0.97 um lower, with the vss gate track of the dummies on Metal2
-between them. The inp lines meet at the left end of the pair rows and the inn lines at the right
-end, where the ports are labelled on Metal4. This keeps the inputs away from the substrate and
-from every other track, and inp away from inn, whose coupling counts twice under a
-differential drive.
+The input pair is one row, ABBA between dummies, in units of two 2.5 um fingers. Each unit has
+its own cascode unit (one 4 um finger) right above it, placed so that the cascode's source strip
+continues the pair's drain strip. The two are joined by a straight Metal1 run 0.95 um long, and
+the cascode gate is contacted below its active area, beside that run, on a casc track in the
+gap. Each end of the row holds a bleed pair in its own well, in the order drain_n, drain_p at
+both ends, so that the drain_n and drain_p tracks over the pair come out exactly as long. These
+two tracks join the A units and the B units, and neither net has a spine.
 
-The pairs drain_n, drain_p and outp, outn swing in antiphase too. Each of their Metal2 tracks
-lies between vss shield tracks, and each of their Metal3 spines lies between spines of quiet
-nets (vss, casc, vdd, nbias, ibias). The spines are on the left edge, in this order outward
-from the block: vss, drain_n, casc, drain_p, vdd, outn, nbias, outp, ibias, tail, replica and
-pmirror.
+The outputs rise straight up from the cascode drains to two Metal2 tracks just above the
+cascodes. Both span the same four columns. The two loads stand on the tracks above the first
+two columns, so each output runs in one Metal1 line from its cascode drain to the bottom pad of
+its load. The output ports are labelled on these tracks (Metal2 pin and text). The feed
+resistor stands at the left end of the load row, away from the outputs.
+
+The inputs keep the scheme of the first layout. Each gate of the pair goes straight up to
+Metal4 through a via stack, and one Metal4 line a net (0.2 um wide) joins the gates: inp at the
+gate bars, inn 0.97 um lower, with the vss gate track of the dummies on Metal2 between them.
+The inp line ends at the left of the pair and the inn line at the right, where the ports are
+labelled on Metal4.
+
+The remaining spines are on the left edge, in this order outward from the block: vss, casc,
+vdd, nbias, ibias, tail, replica and pmirror.
 
 The wiring of the signal nets, from the extracted netlist (``signoff extract
 signoff/kunslicer_preamp.toml kunslicer_preamp``, build/extracted/kunslicer_preamp.spice):
@@ -64,23 +70,27 @@ signoff/kunslicer_preamp.toml kunslicer_preamp``, build/extracted/kunslicer_prea
      - Wiring (fF)
      - Largest parts (fF)
    * - inp
-     - 4.04
-     - vss 2.46, tail 0.64, inn 0.62, drain_n 0.25
+     - 2.78
+     - vss 1.73, inn 0.35, drain_n 0.29, tail 0.18
    * - inn
-     - 3.95
-     - vss 2.78, inp 0.62, tail 0.25, drain_p 0.20
+     - 2.69
+     - vss 1.62, inp 0.35, drain_p 0.25, pmirror 0.21
    * - drain_n
-     - 23.58
-     - vss 11.95, vdd 3.81, casc 2.34, pmirror 2.04, drain_p 0.93
+     - 7.73
+     - tail 3.62, drain_p 1.14, vdd 0.89, vss 0.65, outn 0.54
    * - drain_p
-     - 22.35
-     - vss 10.92, nbias 2.76, pmirror 2.30, casc 1.29, drain_n 0.93
+     - 8.21
+     - vdd 4.21, drain_n 1.14, tail 0.84, outp 0.63, vss 0.54
    * - outp
-     - 10.11
-     - vss 3.93, nbias 2.17, casc 2.02, drain_p 0.81, outn 0.48
+     - 2.19
+     - vss 0.70, drain_p 0.63, outn 0.57, casc 0.14
    * - outn
-     - 10.29
-     - vss 5.31, nbias 2.13, vdd 0.64, drain_p 0.60, outp 0.48
+     - 2.11
+     - vss 0.63, outp 0.57, drain_n 0.54, casc 0.21
+
+Most of the drain wiring is the 17 um of Metal2 between the bleed pairs, with the tail track
+next to drain_n and the vdd track next to drain_p. drain_p has 0.48 fF more than drain_n, since
+the vdd track runs the whole row and the tail track only to the end of the pair.
 
 Latch
 -----
@@ -111,13 +121,13 @@ extracted rows, at each corner:
      - slow_hot_lowres
      - Limit
    * - kunslicer_preamp
-     - 64.9 x 93.1
+     - 63.7 x 84.6
      - cin (fF)
-     - 34.39
-     - 34.30
-     - 34.44
-     - 35.64
-     - 33.35
+     - 33.84
+     - 33.79
+     - 33.88
+     - 35.01
+     - 32.87
      - at most 40
    * - kunslicer_latch
      - 21.6 x 24.0
@@ -132,14 +142,23 @@ extracted rows, at each corner:
 The figures come from ``signoff run signoff/kunslicer_preamp.toml -j 2`` and ``signoff run
 signoff/kunslicer_latch.toml -j 2``, after ``make layout``; signoff does not build the layout.
 The latch misses its delay row at the three slow corners, because its outputs carry about 8 fF
-of wiring where the schematic assumed 1 fF; doc/failures.rst has the runs. We hold the preamplifier to 38 fF at fast_cold, 2 fF inside the limit, since the top level adds
-its own input wiring.
+of wiring where the schematic assumed 1 fF; doc/failures.rst has the runs. We hold the
+preamplifier to 38 fF at fast_cold, 2 fF inside the limit, since the top level adds its own
+input wiring.
+
+The bandwidth bench (bench/bandwidth.sp, not a row) drives the slicer differentially behind
+the harness's 1 kohm resistors at code 31 with the clock low. It prints the low-frequency gain
+from the sources to outp minus outn, and the -3 dB bandwidth, and needs no device names, so it
+runs on the extracted preamplifier. On the schematic it gives the same 1.383 GHz at slow_cold
+as the headroom bench, in signoff/kunslicer.toml and in bench/crossings.toml alike. The
+1.50 GHz of the headroom record was measured before the latch speed-up, whose input pair went
+from 3 um to 6 um. The same run with the earlier latch netlist put back gives 1.504 GHz.
 
 In the whole slicer (signoff/kunslicer.toml, preamplifier and latch extracted, SR latch and
-DAC schematic), ``signoff sim signoff/kunslicer.toml cin kickback noise --corner
-typ,fast_cold,slow_hot_lowres -j 2`` gives the figures below. The schematic column comes from
-the same command with ``--schematic`` (fast_cold and slow_hot_lowres only), and the delay
-figures were measured with the earlier layout of the preamplifier, before its re-bias.
+DAC schematic), ``signoff sim signoff/kunslicer.toml bandwidth cin kickback --corner
+typ,slow_cold,fast_cold -j 2`` gives the extracted column below. The schematic bandwidth comes
+from ``signoff sim signoff/kunslicer.toml bandwidth --corner typ,slow_cold,fast_cold --samples 0
+--schematic``. The noise and delay rows were not run again and belong to earlier layouts.
 
 .. list-table::
    :header-rows: 1
@@ -149,46 +168,50 @@ figures were measured with the earlier layout of the preamplifier, before its re
      - Schematic
      - Extracted
      - Limit
-   * - cin
+   * - bandwidth
      - typ
+     - 1.480 GHz
+     - 1.288 GHz
      -
-     - 34.39 fF
-     - at most 40 fF
-   * - cin
+   * - bandwidth
+     - slow_cold
+     - 1.383 GHz
+     - 1.199 GHz
+     - budget at least 1.5 GHz
+   * - bandwidth
      - fast_cold
-     - 32.45 fF
-     - 35.65 fF
-     - at most 40 fF
+     - 1.630 GHz
+     - 1.438 GHz
+     -
+   * - gain
+     - typ, slow_cold, fast_cold
+     - 2.70, 2.82, 2.85
+     - 2.70, 2.82, 2.85
+     -
    * - cin
-     - slow_hot_lowres
-     - 30.00 fF
-     - 33.36 fF
+     - typ, slow_cold, fast_cold
+     - fast_cold 32.45 fF
+     - 33.85, 33.81, 35.02 fF
      - at most 40 fF
    * - kickback
-     - typ, fast_cold, slow_hot_lowres
+     - typ, slow_cold, fast_cold
      -
-     - 0.34, 0.51, 0.20 mV
+     - 0.41, 0.23, 0.62 mV
      - at most 3 mV
-   * - noise
-     - fast_cold
-     - 0.510 mV
-     - 0.408 mV
+   * - noise (first layout at these sizes)
+     - fast_cold, slow_hot_lowres
+     - 0.510, 0.701 mV
+     - 0.408, 0.556 mV
      - at most 0.8 mV
-   * - noise
-     - slow_hot_lowres
-     - 0.701 mV
-     - 0.556 mV
-     - at most 0.8 mV
-   * - delay (earlier preamplifier layout)
+   * - delay (layout before the re-bias)
      - typ
      - 228 ps
      - 314.2 ps
      -
 
-The extracted noise is lower because the output wiring narrows the noise bandwidth. The same
-wiring costs bandwidth. With the preamplifier and latch extracted, the headroom bench's
-small-signal bandwidth at code 31 falls from 1.38 GHz to 0.88 GHz at slow_cold, so the
-preamplifier layout is not final (doc/failures.rst).
+The drawn wiring still costs 13% of the bandwidth at slow_cold, against 36% in the first
+layout at these sizes. Both figures, and the budget of 1.5 GHz, include the latch's gate load
+and the DAC. doc/failures.rst shows where the rest goes.
 
 Own rule check
 --------------

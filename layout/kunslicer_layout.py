@@ -428,6 +428,23 @@ def cascode_on(block, size, drain_x, pair_top):
     return gate_x, contact_y, x + strips[1], base + size["w"]
 
 
+def tied_dummy(block, row, size):
+    """NMOS dummy with its strips run down into the gate bar, all on the vss gate track."""
+    child, trans = block.pcell("nmos", mos_params(size), row.x, row.y)
+    strips = block.shapes_of(child, trans, METAL1)
+    fingers = block.shapes_of(child, trans, POLY)
+    bar = row.y - 0.33
+    block.box(POLY, fingers[0].left, row.y - 0.48, fingers[-1].right, row.y - 0.15)
+    for finger in fingers:
+        block.via("GatPoly", "Metal1", finger.center().x, bar)
+    block.box(METAL1, strips[0].left, bar - 0.08, strips[-1].right, bar + 0.08)
+    for strip in strips:
+        block.box(METAL1, strip.left, bar, strip.right, strip.bottom + 0.01)
+    block.connect(row, GATE + "vss", (strips[0].left + strips[-1].right) / 2, bar - 0.08, bar + 0.08)
+    active = block.shapes_of(child, trans, ACTIV)
+    row.x = max(b.right for b in active) + UNIT_GAP
+
+
 def preamp(layout):
     size = PREAMP
     block = Block(layout, "kunslicer_preamp",
@@ -493,26 +510,33 @@ def preamp(layout):
     pair_dummy = {"w": pair_unit["w"] / pair_unit["ng"], "l": pair_unit["l"], "ng": 1}
     cascode_unit = unit(size["cascode"], size["cascode"]["ng"])
     bleed_unit = unit(size["bleed"], size["bleed"]["ng"])
-    offsets = tracks(["vss", "tail", "drain_n"])
-    offsets.update({"drain_p": 1.88, "vdd": 2.30, GATE + "inp": -0.33, GATE + "vss": -0.8,
-                    GATE + "inn": -1.3, GATE + "pmirror": -1.9})
+    # Over the pair only the drain tracks and tail, far apart; tail is quiet for a
+    # differential signal. The dummies are tied through their gate bars, and each bleed
+    # pair has its own vdd track, the right one taken up to the load supply on Metal3.
+    offsets = {"drain_n": 0.2, "left:vdd": 0.7, "tail": 1.2, "right:vdd": 1.7, "drain_p": 2.2,
+               GATE + "inp": -0.33, GATE + "vss": -0.8, GATE + "inn": -1.3, GATE + "pmirror": -1.9}
     row = floor.row(offsets)
     pair_top = row.y + pair_unit["w"] / pair_unit["ng"]
 
-    def bleeds():
+    def bleeds(supply):
+        """Tap and bleed pair, the sources outside, in a well 0.7 um past the tap."""
+        # The kit grows a buried layer under wide wells; a well edge 0.7 um past the tap
+        # keeps its union with the tap's own buried layer 1 um wide (NBL.a).
+        well_left = row.x + 0.4 - 0.7
+        row.tap("ntap1", supply, 1.0)
+        row.x -= 0.4
         first = len(row.implant)
-        well_left = row.x - 0.31
-        row.mos("pmos", bleed_unit, "drain_n", "pmirror", "vdd")
-        row.mos("pmos", bleed_unit, "drain_p", "pmirror", "vdd")
+        row.mos("pmos", bleed_unit, "drain_n", "pmirror", supply)
+        row.mos("pmos", bleed_unit, supply, "pmirror", "drain_p")
         implant = pya.DBox()
         for shape in row.implant[first:]:
             implant += shape
         block.box(PSD, implant.left, implant.bottom, implant.right, implant.top)
-        return well_left, row.x - UNIT_GAP + 0.31
+        block.box(NWELL, well_left, row.y - 0.31, row.x - UNIT_GAP + 0.31,
+                  row.y + bleed_unit["w"] + 0.31)
 
-    row.tap("ntap1", "vdd", 1.0)
-    _, well_right = bleeds()
-    block.box(NWELL, -0.3, row.y - 0.31, well_right, row.y + bleed_unit["w"] + 0.31)
+    row.x = 0.7
+    bleeds("left:vdd")
     row.gap(0.8)
 
     lifts = {"inp": [], "inn": []}
@@ -520,7 +544,7 @@ def preamp(layout):
     pair_left = row.x
     for letter in "DABBAD":
         if letter == "D":
-            row.mos("nmos", pair_dummy, "vss", "vss", "vss")
+            tied_dummy(block, row, pair_dummy)
             continue
         net = "inp" if letter == "A" else "inn"
         drain = "drain_n" if letter == "A" else "drain_p"
@@ -530,14 +554,13 @@ def preamp(layout):
         lifts[net].append((x, lift(block, row, GATE + net, x)))
         columns.append((letter, cascode_on(block, cascode_unit, drain_x, pair_top)))
     pair_right = row.x - UNIT_GAP
-    row.gap(0.8)
-
-    well_left, _ = bleeds()
-    row.gap(0.6)
-    row.tap("ntap1", "vdd", 1.0)
-    # The kit grows a buried layer under wide wells; a well edge 0.7 um past the tap, as
-    # on the left, keeps its union with the tap's own buried layer 1 um wide (NBL.a).
-    block.box(NWELL, well_left, row.y - 0.31, row.x - 0.1, row.y + bleed_unit["w"] + 0.31)
+    row.gap(1.0)
+    bleeds("right:vdd")
+    right_supply = row.reach.pop("right:vdd")
+    local_track(block, "vdd", row.tracks["right:vdd"], *right_supply)
+    riser_x = right_supply[1]
+    offsets_y = row.tracks["right:vdd"]
+    block.via("Metal2", "Metal3", riser_x, offsets_y)
 
     input_line(block, "inp", lifts["inp"], pair_left - 0.6)
     input_line(block, "inn", lifts["inn"], pair_right + 0.6)
@@ -555,7 +578,7 @@ def preamp(layout):
     # Outputs straight up from the cascode drains to two tracks, the loads standing on
     # them. Both tracks span the same columns, so that outp and outn match.
     cascode_top = columns[0][1][3]
-    out_y = {"outn": cascode_top + 0.35, "outp": cascode_top + 1.19}
+    out_y = {"outn": cascode_top + 0.35, "outp": cascode_top + 1.61}
     drains = {"outn": [], "outp": []}
     for letter, (_, _, drain_x, _) in columns:
         net = "outn" if letter == "A" else "outp"
@@ -582,6 +605,13 @@ def preamp(layout):
         pads = sorted(block.shapes_of(child, trans, METAL1), key=lambda b: b.bottom)
         drop(block, drain_x, out_y[net] - 0.105, pads[0].bottom + 0.01)
         block.connect(row, "load:vdd", drain_x, pads[-1].bottom, pads[-1].top)
+
+    # right bleed pair's supply riser
+    low, _ = row.reach["load:vdd"]
+    row.reach["load:vdd"] = (low, riser_x)
+    riser_top = row.tracks["load:vdd"]
+    block.via("Metal2", "Metal3", riser_x, riser_top)
+    block.box(METAL3, riser_x - 0.1, offsets_y - 0.1, riser_x + 0.1, riser_top + 0.1)
     floor.close(row)
 
     # bypass capacitors, tracks below
