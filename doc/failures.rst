@@ -464,3 +464,74 @@ the cascode sources, where the bleed has lowered the cascode current and with it
 are the long part. Not fixed. A layout with each pair unit under its own cascode unit (the
 drain joined by a short Metal1 run, no track or spine) and the bleed devices beside them would
 remove most of it. The headroom bench also needs a way to run on the extracted block.
+
+Right bleed well flush with its tap (NBL.a)
+-------------------------------------------
+
+In the stacked redraw of the preamplifier, ``signoff run signoff/kunslicer_preamp.toml -j 2``
+failed NBL.a (nBuLay width 1 um) at the right bleed well, twice, while the left well passed.
+The kit's deck grows a buried layer under every well wider than 3 um (the well shrunk by
+1 um) and checks its union with the taps' own buried layer. The right well ended exactly at
+the edge of the tap's buried layer, and the union had a notch. Fix: both wells are drawn alike,
+with the well edge 0.7 um past the tap.
+
+Load pad against the output via (M1.b)
+--------------------------------------
+
+The same run failed M1.b (0.065 um notch) where the bottom pad of the outp load sat 0.6 um
+above the outp track, just over the via pad. Fix: the loads stand 0.8 um above the track.
+
+Drawn preamplifier wiring cuts the bandwidth, second pass (open)
+-----------------------------------------------------------------
+
+The bandwidth bench runs on the extracted preamplifier (``signoff sim signoff/kunslicer.toml
+bandwidth --corner slow_cold -j 2``, latch extracted too). The schematic gives 1.383 GHz at
+slow_cold (``--schematic``). The 1.50 GHz of the headroom record predates the latch speed-up, and
+the same run folder with the earlier latch netlist put back gives 1.504 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Preamplifier layout
+     - drain_n, drain_p (fF)
+     - outp, outn (fF)
+     - Bandwidth
+   * - first layout at these sizes
+     - 23.6, 22.4
+     - 10.1, 10.3
+     - 0.884 GHz
+   * - pair units under their cascodes, bleeds at the row ends, outputs straight up to the loads
+     - 7.7, 8.2
+     - 2.2, 2.1
+     - 1.199 GHz
+   * - drain tracks apart with tail between, dummies tied through their gate bars, no vdd or vss
+       track over the pair
+     - 6.0, 5.9
+     - 2.1, 2.0
+     - 1.234 GHz
+
+Wiring from ``signoff extract signoff/kunslicer_preamp.toml kunslicer_preamp``. The first
+row was measured in a copy of the headroom run, the others with the bandwidth bench. Copies of
+the last slow_cold run folder with some extracted capacitors deleted show where the rest goes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Copy of the slow_cold bandwidth run
+     - Bandwidth
+   * - as extracted
+     - 1.234 GHz
+   * - preamplifier capacitors on drain_n and drain_p deleted
+     - 1.311 GHz
+   * - preamplifier capacitors on outp and outn deleted
+     - 1.304 GHz
+   * - latch capacitors on its inputs deleted
+     - 1.292 GHz
+   * - every preamplifier capacitor deleted
+     - 1.394 GHz
+
+The target of 1.3 GHz is not met. The 2 fF on each output cost as much as the 6 fF on each
+drain net, and 0.5 to 0.6 fF of each output's figure is its coupling to the drain net between
+the Metal1 strips of the cascode units.
+The latch's own input wiring costs another 0.06 GHz. The top netlist still adds its estimated
+5 fF on each preamplifier output, in the schematic and the extracted runs alike.

@@ -41,15 +41,20 @@ The input pair is one row, ABBA between dummies, in units of two 2.5 um fingers.
 its own cascode unit (one 4 um finger) right above it, placed so that the cascode's source strip
 continues the pair's drain strip. The two are joined by a straight Metal1 run 0.95 um long, and
 the cascode gate is contacted below its active area, beside that run, on a casc track in the
-gap. Each end of the row holds a bleed pair in its own well, in the order drain_n, drain_p at
-both ends, so that the drain_n and drain_p tracks over the pair come out exactly as long. These
-two tracks join the A units and the B units, and neither net has a spine.
+gap. Each end of the row holds a well with a tap and a bleed pair, drawn alike at both ends
+(tap, drain_n unit, drain_p unit, sources outside), so that the drain_n and drain_p tracks come
+out exactly as long. These two tracks join the A units and the B units, and neither net has a
+spine. They run along the bottom and the top of the pair with the tail track halfway between,
+since tail is quiet for a differential signal. The dummies are tied to vss through their own
+gate bars, so no vss track runs over the pair. Each bleed pair has its own short vdd track,
+and the right one is taken up to the supply track of the loads by a Metal3 riser at the end
+of the row, away from the outputs.
 
 The outputs rise straight up from the cascode drains to two Metal2 tracks just above the
-cascodes. Both span the same four columns. The two loads stand on the tracks above the first
-two columns, so each output runs in one Metal1 line from its cascode drain to the bottom pad of
-its load. The output ports are labelled on these tracks (Metal2 pin and text). The feed
-resistor stands at the left end of the load row, away from the outputs.
+cascodes, 1.26 um apart. Both span the same four columns. The two loads stand on the tracks
+above the first two columns, so each output runs in one Metal1 line from its cascode drain to
+the bottom pad of its load. The output ports are labelled on these tracks (Metal2 pin and
+text). The feed resistor stands at the left end of the load row, away from the outputs.
 
 The inputs keep the scheme of the first layout. Each gate of the pair goes straight up to
 Metal4 through a via stack, and one Metal4 line a net (0.2 um wide) joins the gates: inp at the
@@ -70,27 +75,27 @@ signoff/kunslicer_preamp.toml kunslicer_preamp``, build/extracted/kunslicer_prea
      - Wiring (fF)
      - Largest parts (fF)
    * - inp
-     - 2.78
-     - vss 1.73, inn 0.35, drain_n 0.29, tail 0.18
+     - 2.77
+     - vss 1.48, drain_n 0.55, inn 0.36, tail 0.19
    * - inn
-     - 2.69
-     - vss 1.62, inp 0.35, drain_p 0.25, pmirror 0.21
+     - 2.68
+     - vss 1.59, inp 0.36, drain_p 0.25, pmirror 0.21
    * - drain_n
-     - 7.73
-     - tail 3.62, drain_p 1.14, vdd 0.89, vss 0.65, outn 0.54
+     - 5.96
+     - tail 1.44, vss 1.30, vdd 0.91, inp 0.55, outn 0.54, drain_p 0.51
    * - drain_p
-     - 8.21
-     - vdd 4.21, drain_n 1.14, tail 0.84, outp 0.63, vss 0.54
+     - 5.88
+     - tail 1.51, casc 1.04, vdd 0.98, vss 0.65, outp 0.63, drain_n 0.51
    * - outp
-     - 2.19
-     - vss 0.70, drain_p 0.63, outn 0.57, casc 0.14
+     - 2.09
+     - vss 0.77, drain_p 0.63, outn 0.39, casc 0.14
    * - outn
-     - 2.11
-     - vss 0.63, outp 0.57, drain_n 0.54, casc 0.21
+     - 1.98
+     - vss 0.68, drain_n 0.54, outp 0.39, casc 0.21
 
-Most of the drain wiring is the 17 um of Metal2 between the bleed pairs, with the tail track
-next to drain_n and the vdd track next to drain_p. drain_p has 0.48 fF more than drain_n, since
-the vdd track runs the whole row and the tail track only to the end of the pair.
+The coupling of each output to its drain net (0.54 and 0.63 fF) lies between the Metal1 strips
+of the cascode units themselves. drain_p sees the casc track in the gap above the pair, and
+drain_n the inp gate line below it, in about equal parts.
 
 Latch
 -----
@@ -121,13 +126,13 @@ extracted rows, at each corner:
      - slow_hot_lowres
      - Limit
    * - kunslicer_preamp
-     - 63.7 x 84.6
+     - 63.7 x 85.0
      - cin (fF)
-     - 33.84
-     - 33.79
-     - 33.88
-     - 35.01
-     - 32.87
+     - 34.03
+     - 33.99
+     - 34.05
+     - 35.22
+     - 33.05
      - at most 40
    * - kunslicer_latch
      - 21.6 x 24.0
@@ -157,8 +162,8 @@ from 3 um to 6 um. The same run with the earlier latch netlist put back gives 1.
 In the whole slicer (signoff/kunslicer.toml, preamplifier and latch extracted, SR latch and
 DAC schematic), ``signoff sim signoff/kunslicer.toml bandwidth cin kickback --corner
 typ,slow_cold,fast_cold -j 2`` gives the extracted column below. The schematic bandwidth comes
-from ``signoff sim signoff/kunslicer.toml bandwidth --corner typ,slow_cold,fast_cold --samples 0
---schematic``. The noise and delay rows were not run again and belong to earlier layouts.
+from ``signoff sim signoff/kunslicer.toml bandwidth --corner CORNER --samples 0 --schematic``
+(slow_cold alone, then typ and fast_cold). The noise and delay rows were not run again and belong to earlier layouts.
 
 .. list-table::
    :header-rows: 1
@@ -171,17 +176,17 @@ from ``signoff sim signoff/kunslicer.toml bandwidth --corner typ,slow_cold,fast_
    * - bandwidth
      - typ
      - 1.480 GHz
-     - 1.288 GHz
+     - 1.327 GHz
      -
    * - bandwidth
      - slow_cold
      - 1.383 GHz
-     - 1.199 GHz
+     - 1.234 GHz
      - budget at least 1.5 GHz
    * - bandwidth
      - fast_cold
      - 1.630 GHz
-     - 1.438 GHz
+     - 1.479 GHz
      -
    * - gain
      - typ, slow_cold, fast_cold
@@ -191,12 +196,12 @@ from ``signoff sim signoff/kunslicer.toml bandwidth --corner typ,slow_cold,fast_
    * - cin
      - typ, slow_cold, fast_cold
      - fast_cold 32.45 fF
-     - 33.85, 33.81, 35.02 fF
+     - 34.05, 34.00, 35.23 fF
      - at most 40 fF
    * - kickback
      - typ, slow_cold, fast_cold
      -
-     - 0.41, 0.23, 0.62 mV
+     - 0.43, 0.25, 0.65 mV
      - at most 3 mV
    * - noise (first layout at these sizes)
      - fast_cold, slow_hot_lowres
@@ -209,7 +214,7 @@ from ``signoff sim signoff/kunslicer.toml bandwidth --corner typ,slow_cold,fast_
      - 314.2 ps
      -
 
-The drawn wiring still costs 13% of the bandwidth at slow_cold, against 36% in the first
+The drawn wiring still costs 11% of the bandwidth at slow_cold, against 36% in the first
 layout at these sizes. Both figures, and the budget of 1.5 GHz, include the latch's gate load
 and the DAC. doc/failures.rst shows where the rest goes.
 
