@@ -503,23 +503,23 @@ def preamp(layout):
     row.tap("ntap1", "vdd", 1.0)
     floor.well(row, start)
 
-    # Input pair ABBA between dummies, each unit under its own cascode, and a bleed pair
-    # in a well at each end. The bleeds repeat in the same order (drain_n, drain_p) at
-    # both ends, so that the two drain tracks come out exactly as long.
+    # Input pair ABBA between dummies, each unit under its own cascode, and a tap and bleed
+    # pair in a well at each end, drawn alike, so that the two drain tracks come out exactly
+    # as long. Over the pair run only the drain tracks, far apart, with tail between them,
+    # which is quiet for a differential signal. The dummies are tied through their gate
+    # bars, and each bleed pair has its own vdd track, the right one taken up to the load
+    # supply on Metal3.
     pair_unit = unit(size["pair"], 2)
     pair_dummy = {"w": pair_unit["w"] / pair_unit["ng"], "l": pair_unit["l"], "ng": 1}
     cascode_unit = unit(size["cascode"], size["cascode"]["ng"])
     bleed_unit = unit(size["bleed"], size["bleed"]["ng"])
-    # Over the pair only the drain tracks and tail, far apart; tail is quiet for a
-    # differential signal. The dummies are tied through their gate bars, and each bleed
-    # pair has its own vdd track, the right one taken up to the load supply on Metal3.
     offsets = {"drain_n": 0.2, "left:vdd": 0.7, "tail": 1.2, "right:vdd": 1.7, "drain_p": 2.2,
                GATE + "inp": -0.33, GATE + "vss": -0.8, GATE + "inn": -1.3, GATE + "pmirror": -1.9}
     row = floor.row(offsets)
     pair_top = row.y + pair_unit["w"] / pair_unit["ng"]
 
     def bleeds(supply):
-        """Tap and bleed pair, the sources outside, in a well 0.7 um past the tap."""
+        """Tap and bleed pair, the sources outside."""
         # The kit grows a buried layer under wide wells; a well edge 0.7 um past the tap
         # keeps its union with the tap's own buried layer 1 um wide (NBL.a).
         well_left = row.x + 0.4 - 0.7
@@ -559,8 +559,8 @@ def preamp(layout):
     right_supply = row.reach.pop("right:vdd")
     local_track(block, "vdd", row.tracks["right:vdd"], *right_supply)
     riser_x = right_supply[1]
-    offsets_y = row.tracks["right:vdd"]
-    block.via("Metal2", "Metal3", riser_x, offsets_y)
+    supply_y = row.tracks["right:vdd"]
+    block.via("Metal2", "Metal3", riser_x, supply_y)
 
     input_line(block, "inp", lifts["inp"], pair_left - 0.6)
     input_line(block, "inn", lifts["inn"], pair_right + 0.6)
@@ -611,7 +611,7 @@ def preamp(layout):
     row.reach["load:vdd"] = (low, riser_x)
     riser_top = row.tracks["load:vdd"]
     block.via("Metal2", "Metal3", riser_x, riser_top)
-    block.box(METAL3, riser_x - 0.1, offsets_y - 0.1, riser_x + 0.1, riser_top + 0.1)
+    block.box(METAL3, riser_x - 0.1, supply_y - 0.1, riser_x + 0.1, riser_top + 0.1)
     floor.close(row)
 
     # bypass capacitors, tracks below
