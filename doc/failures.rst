@@ -180,8 +180,7 @@ agree with the system bench.
 To find the cause we copied those runs twice and read the decision from the latch outputs
 just before the clock falls (3.95 ns) instead of from q:
 
-============================================  ==========  ===
-
+============================================  ==========  ==========
 Copy of the hysteresis run                    slow_cold   fast_cold
 ============================================  ==========  ==========
 SR latch in place, decision read at q         1.86 mV     -0.96 mV
@@ -490,3 +489,139 @@ Small layout faults on the way
 - Without the Metal2 track under the inputs, the same extraction split the tail into three
   nets, because the PCell's drain strips are not joined in Metal1. The tail's drains are now
   joined by a Metal2 track over the device.
+
+Re-biased preamplifier drawn in the old floorplan
+-------------------------------------------------
+
+The first layout at the new sizes kept the old floorplan, with the bleed pair added to the PMOS
+row at the top of the block. ``signoff run signoff/kunslicer_preamp.toml -j 2`` passed, but
+with 37.99 fF at fast_cold, against our target of 38 fF. The extracted netlist (``signoff
+extract signoff/kunslicer_preamp.toml kunslicer_preamp``) showed where the wiring went:
+
+=======================  =========  =========================================================
+Net                      Wiring     Largest parts
+=======================  =========  =========================================================
+inp                      7.8 fF     vss 5.1 fF, tail 2.2 fF (its gate track next to the tail
+                                    track)
+inn                      6.9 fF     vss 6.1 fF
+drain_n                  37.5 fF    drain_p 18.4 fF, tail 7.1 fF, nbias 5.3 fF
+drain_p                  34.6 fF    drain_n 18.4 fF, vss 6.1 fF
+outp, outn               12.9 fF,   each other 5.4 fF
+                         11.2 fF
+=======================  =========  =========================================================
+
+The drain_n and drain_p spines ran side by side from the input pair to the top of the block, and
+the output tracks and spines were neighbours too. Both pairs swing in antiphase, so that
+coupling counts twice.
+
+Fix: the gates of the input pair go straight up to Metal4 lines (inp at the gate bars, inn
+0.97 um below), with no Metal2 track or spine. Every drain and output track lies between vss
+shield tracks, and each of their spines lies between quiet spines (vss, casc, vdd, nbias,
+ibias). The PMOS row moved down beside the cascode row, which shortens the drain spines. The
+same run then gave 35.64 fF at fast_cold, with inp 4.0 fF, inn 4.0 fF, drain_n 23.6 fF,
+drain_p 22.4 fF, outp 10.1 fF and outn 10.3 fF of wiring.
+
+Output tracks too close to the resistor pads
+--------------------------------------------
+
+With the loads at 7.2 um, the output tracks first sat 0.2 um above the top of the loads, as
+before. ``signoff run signoff/kunslicer_preamp.toml -j 2`` failed M1.b (0.165 um notch between
+the resistor's top pad and the via pad of the track), and the same at the feed resistor. Fix:
+the tracks of outn and casc now sit over the top pads, so that both pads merge.
+
+Drawn preamplifier wiring cuts the bandwidth (open)
+---------------------------------------------------
+
+``signoff sim signoff/kunslicer.toml headroom --corner slow_cold --samples 0 --schematic``
+gives a bandwidth of 1.38 GHz at code 31. With the blocks extracted the same bench stops,
+because it probes the preamplifier's devices by name (xmin_p and so on), and the extracted
+netlist has other names. We ran a copy of its run folder
+(``signoff sim signoff/kunslicer.toml headroom --corner slow_cold,slow_hot_lowres --samples 0
+-j 2 --out build/runs/headroom_extracted``) with the preamplifier probes taken out:
+
+================================================  ==========
+Copy of the slow_cold run, preamplifier wiring    Bandwidth
+================================================  ==========
+as extracted                                      0.884 GHz
+capacitors on outp and outn deleted               1.099 GHz
+capacitors on drain_n and drain_p deleted         1.049 GHz
+every preamplifier capacitor deleted              1.374 GHz
+================================================  ==========
+
+The same copy at slow_hot_lowres gave 0.949 GHz. Junction areas made no difference in the
+copy with the capacitors deleted. The drain_n and drain_p wiring (about 23 fF each) sits at
+the cascode sources, where the bleed has lowered the cascode current and with it their gm. Their tracks and spines from the pair to the cascodes and on to the bleed pair
+are the long part. Not fixed. A layout with each pair unit under its own cascode unit (the
+drain joined by a short Metal1 run, no track or spine) and the bleed devices beside them would
+remove most of it. The headroom bench also needs a way to run on the extracted block.
+
+Right bleed well flush with its tap (NBL.a)
+-------------------------------------------
+
+In the stacked redraw of the preamplifier, ``signoff run signoff/kunslicer_preamp.toml -j 2``
+failed NBL.a (nBuLay width 1 um) at the right bleed well, twice, while the left well passed.
+The kit's deck grows a buried layer under every well wider than 3 um (the well shrunk by
+1 um) and checks its union with the taps' own buried layer. The right well ended exactly at
+the edge of the tap's buried layer, and the union had a notch. Fix: both wells are drawn alike,
+with the well edge 0.7 um past the tap.
+
+Load pad against the output via (M1.b)
+--------------------------------------
+
+The same run failed M1.b (0.065 um notch) where the bottom pad of the outp load sat 0.6 um
+above the outp track, just over the via pad. Fix: the loads stand 0.8 um above the track.
+
+Drawn preamplifier wiring cuts the bandwidth, second pass (open)
+-----------------------------------------------------------------
+
+The bandwidth bench runs on the extracted preamplifier (``signoff sim signoff/kunslicer.toml
+bandwidth --corner slow_cold -j 2``, latch extracted too). The schematic gives 1.383 GHz at
+slow_cold (``--schematic``). The 1.50 GHz of the headroom record predates the latch speed-up, and
+the same run folder with the earlier latch netlist put back gives 1.504 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Preamplifier layout
+     - drain_n, drain_p (fF)
+     - outp, outn (fF)
+     - Bandwidth
+   * - first layout at these sizes
+     - 23.6, 22.4
+     - 10.1, 10.3
+     - 0.884 GHz
+   * - pair units under their cascodes, bleeds at the row ends, outputs straight up to the loads
+     - 7.7, 8.2
+     - 2.2, 2.1
+     - 1.199 GHz
+   * - drain tracks apart with tail between, dummies tied through their gate bars, no vdd or vss
+       track over the pair
+     - 6.0, 5.9
+     - 2.1, 2.0
+     - 1.234 GHz
+
+Wiring from ``signoff extract signoff/kunslicer_preamp.toml kunslicer_preamp``. The first
+row was measured in a copy of the headroom run, the others with the bandwidth bench. Copies of
+the last slow_cold run folder with some extracted capacitors deleted show where the rest goes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Copy of the slow_cold bandwidth run
+     - Bandwidth
+   * - as extracted
+     - 1.234 GHz
+   * - preamplifier capacitors on drain_n and drain_p deleted
+     - 1.311 GHz
+   * - preamplifier capacitors on outp and outn deleted
+     - 1.304 GHz
+   * - latch capacitors on its inputs deleted
+     - 1.292 GHz
+   * - every preamplifier capacitor deleted
+     - 1.394 GHz
+
+The target of 1.3 GHz is not met. The 2 fF on each output cost as much as the 6 fF on each
+drain net, and 0.5 to 0.6 fF of each output's figure is its coupling to the drain net between
+the Metal1 strips of the cascode units.
+The latch's own input wiring costs another 0.06 GHz. The top netlist still adds its estimated
+5 fF on each preamplifier output, in the schematic and the extracted runs alike.

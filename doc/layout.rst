@@ -34,13 +34,71 @@ The pictures were made by ``make layout-png``.
 Preamplifier
 ------------
 
-From the bottom: the DAC bias mirror (two units of seven 6 um fingers), the level-shift
-resistor lying along the block, the tail mirror in two rows (reference and split units spread
-through the tail units, four fingers each), the input pair in two rows, ABBA over BAAB with a
-dummy at each end, the cascodes in ABBA with the bias replica beside them, the load and feed
-resistors, the two 0.5 pF MIM capacitors, and the PMOS mirror of the DAC bias in its well. The
-spines are on the left edge. A vss track and spine run between those of inp and inn, since
-their coupling counts twice in a differential drive.
+From the bottom: the DAC bias mirror (two units of seven 6 um fingers, with the cascode bias
+replica ahead of the first), the level-shift resistor lying along the block, the tail mirror in
+two rows (reference and split units spread through the tail units, six 2.5 um fingers each),
+the PMOS mirror of the DAC bias in its own well, the input pair with the cascodes stacked on it,
+the load and feed resistors, and the two 0.5 pF MIM capacitors.
+
+The input pair is one row, ABBA between dummies, in units of two 2.5 um fingers. Each unit has
+its own cascode unit (one 4 um finger) right above it, placed so that the cascode's source strip
+continues the pair's drain strip. The two are joined by a straight Metal1 run 0.95 um long, and
+the cascode gate is contacted below its active area, beside that run, on a casc track in the
+gap. Each end of the row holds a well with a tap and a bleed pair, drawn alike at both ends
+(tap, drain_n unit, drain_p unit, sources outside), so that the drain_n and drain_p tracks come
+out exactly as long. These two tracks join the A units and the B units, and neither net has a
+spine. They run along the bottom and the top of the pair with the tail track halfway between,
+since tail is quiet for a differential signal. The dummies are tied to vss through their own
+gate bars, so no vss track runs over the pair. Each bleed pair has its own short vdd track,
+and the right one is taken up to the supply track of the loads by a Metal3 riser at the end
+of the row, away from the outputs.
+
+The outputs rise straight up from the cascode drains to two Metal2 tracks just above the
+cascodes, 1.26 um apart. Both span the same four columns. The two loads stand on the tracks
+above the first two columns, so each output runs in one Metal1 line from its cascode drain to
+the bottom pad of its load. The output ports are labelled on these tracks (Metal2 pin and
+text). The feed resistor stands at the left end of the load row, away from the outputs.
+
+The inputs keep the scheme of the first layout. Each gate of the pair goes straight up to
+Metal4 through a via stack, and one Metal4 line a net (0.2 um wide) joins the gates: inp at the
+gate bars, inn 0.97 um lower, with the vss gate track of the dummies on Metal2 between them.
+The inp line ends at the left of the pair and the inn line at the right, where the ports are
+labelled on Metal4.
+
+The remaining spines are on the left edge, in this order outward from the block: vss, casc,
+vdd, nbias, ibias, tail, replica and pmirror.
+
+The wiring of the signal nets, from the extracted netlist (``signoff extract
+signoff/kunslicer_preamp.toml kunslicer_preamp``, build/extracted/kunslicer_preamp.spice):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Wiring (fF)
+     - Largest parts (fF)
+   * - inp
+     - 2.77
+     - vss 1.48, drain_n 0.55, inn 0.36, tail 0.19
+   * - inn
+     - 2.68
+     - vss 1.59, inp 0.36, drain_p 0.25, pmirror 0.21
+   * - drain_n
+     - 5.96
+     - tail 1.44, vss 1.30, vdd 0.91, inp 0.55, outn 0.54, drain_p 0.51
+   * - drain_p
+     - 5.88
+     - tail 1.51, casc 1.04, vdd 0.98, vss 0.65, outp 0.63, drain_n 0.51
+   * - outp
+     - 2.09
+     - vss 0.77, drain_p 0.63, outn 0.39, casc 0.14
+   * - outn
+     - 1.98
+     - vss 0.68, drain_n 0.54, outp 0.39, casc 0.21
+
+The coupling of each output to its drain net (0.54 and 0.63 fF) lies between the Metal1 strips
+of the cascode units themselves. drain_p sees the casc track in the gap above the pair, and
+drain_n the inp gate line below it, in about equal parts.
 
 Latch
 -----
@@ -102,13 +160,13 @@ extracted rows, at each corner:
      - slow_hot_lowres
      - Limit
    * - kunslicer_preamp
-     - 60.6 x 92.3
+     - 63.7 x 85.0
      - cin (fF)
-     - 35.4
-     - 35.4
-     - 35.6
-     - 36.3
-     - 34.7
+     - 34.03
+     - 33.99
+     - 34.05
+     - 35.22
+     - 33.05
      - at most 40
    * - kunslicer_latch
      - 15.0 x 16.1
@@ -162,6 +220,68 @@ signoff/kunslicer.toml cin --corner typ`` gives 35.3 fF of input capacitance (at
 ``signoff sim signoff/kunslicer.toml hysteresis --corner slow_cold --samples 0`` gives 1.25 mV
 (trip points +0.51 mV after a 0 and -0.74 mV after a 1), against 0.99 mV on the schematic and
 the +-0.5 mV target, which is not met (doc/failures.rst).
+
+The bandwidth bench (bench/bandwidth.sp, not a row) drives the slicer differentially behind
+the harness's 1 kohm resistors at code 31 with the clock low. It prints the low-frequency gain
+from the sources to outp minus outn, and the -3 dB bandwidth, and needs no device names, so it
+runs on the extracted preamplifier. On the schematic it gives the same 1.383 GHz at slow_cold
+as the headroom bench, in signoff/kunslicer.toml and in bench/crossings.toml alike. The
+1.50 GHz of the headroom record was measured before the latch speed-up, whose input pair went
+from 3 um to 6 um. The same run with the earlier latch netlist put back gives 1.504 GHz.
+
+In the whole slicer (signoff/kunslicer.toml, preamplifier and latch extracted, SR latch and
+DAC schematic), ``signoff sim signoff/kunslicer.toml bandwidth cin kickback --corner
+typ,slow_cold,fast_cold -j 2`` gives the extracted column below. The schematic bandwidth comes
+from ``signoff sim signoff/kunslicer.toml bandwidth --corner CORNER --samples 0 --schematic``
+(slow_cold alone, then typ and fast_cold).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Corner
+     - Schematic
+     - Extracted
+     - Limit
+   * - bandwidth
+     - typ
+     - 1.480 GHz
+     - 1.327 GHz
+     -
+   * - bandwidth
+     - slow_cold
+     - 1.383 GHz
+     - 1.234 GHz
+     - budget at least 1.5 GHz
+   * - bandwidth
+     - fast_cold
+     - 1.630 GHz
+     - 1.479 GHz
+     -
+   * - gain
+     - typ, slow_cold, fast_cold
+     - 2.70, 2.82, 2.85
+     - 2.70, 2.82, 2.85
+     -
+   * - cin
+     - typ, slow_cold, fast_cold
+     - fast_cold 32.45 fF
+     - 34.05, 34.00, 35.23 fF
+     - at most 40 fF
+   * - kickback
+     - typ, slow_cold, fast_cold
+     -
+     - 0.43, 0.25, 0.65 mV
+     - at most 3 mV
+   * - delay (layout before the re-bias)
+     - typ
+     - 228 ps
+     - 314.2 ps
+     -
+
+The drawn wiring still costs 11% of the bandwidth at slow_cold, against 36% in the first
+layout at these sizes. Both figures, and the budget of 1.5 GHz, include the latch's gate load
+and the DAC. doc/failures.rst shows where the rest goes.
 
 Own rule check
 --------------

@@ -4,20 +4,22 @@ import pya
 
 # preamplifier sizes (netlist/kunslicer_preamp.spice), split into the units drawn
 PREAMP = {
-    "pair": {"w": 9.0, "l": 0.3, "ng": 4},
+    "pair": {"w": 10.0, "l": 0.3, "ng": 4},
     "cascode": {"w": 8.0, "l": 0.3, "ng": 2},
-    "ref": {"w": 30.0, "l": 0.5, "ng": 12},
-    "tail": {"w": 100.0, "l": 0.5, "ng": 40},
-    "split": {"w": 2.5, "l": 0.5, "ng": 1},
-    "replica": {"w": 0.7, "l": 0.3, "ng": 1},
+    "ref": {"w": 60.0, "l": 0.5, "ng": 24},
+    "tail": {"w": 165.0, "l": 0.5, "ng": 66},
+    "split": {"w": 5.0, "l": 0.5, "ng": 2},
+    "replica": {"w": 0.55, "l": 0.3, "ng": 1},
     "pmirror": {"w": 2.0, "l": 0.5, "ng": 1},
+    "pout": {"w": 1.6, "l": 0.5, "ng": 1},
+    "bleed": {"w": 5.9, "l": 0.5, "ng": 2},
     "nbias": {"w": 7.0, "l": 6.0, "ng": 14},
-    "rload": {"w": 1.0, "l": 13.8},
+    "rload": {"w": 0.5, "l": 7.2},
     "rfeed": {"w": 0.5, "l": 14.0},
-    "rshift": {"w": 0.5, "l": 46.0},
+    "rshift": {"w": 0.5, "l": 11.0},
     "ccasc": {"w": 18.2, "l": 18.2},
     "cnbias": {"w": 18.2, "l": 18.2},
-    "mirror_fingers": 4,
+    "mirror_fingers": 6,
     "nbias_units": 2,
 }
 
@@ -323,19 +325,130 @@ class Floor:
         return finish(self.block, self.rows, self.strips, self.y)
 
 
+def placed(row, pattern, devices):
+    for letter in pattern:
+        kind, size, drain, gate, source = devices[letter]
+        row.mos(kind, size, drain, gate, source)
+
+
+METAL4_PIN = (50, 2)
+METAL4_TEXT = (50, 25)
+INPUT_WIDTH = 0.2
+
+
+def lift(block, row, key, x):
+    """Take a gate from its Metal1 stub up to Metal4, with no Metal2 track or spine."""
+    row.reach.pop(key)
+    y = row.tracks[key]
+    block.via("Metal2", "Metal4", x, y)
+    # the via pads alone are below the Metal2 and Metal3 minimum area
+    for spec in (METAL2, METAL3):
+        block.box(spec, x - 0.375, y - 0.1, x + 0.375, y + 0.1)
+    return y
+
+
+def input_line(block, net, points, join_x):
+    """Metal4 lines through a net's gate lifts, joined at one end and labelled there."""
+    rows = sorted(set(y for _, y in points))
+    for y in rows:
+        xs = [x for x, level in points if level == y] + [join_x]
+        block.box(METAL4, min(xs) - 0.145, y - INPUT_WIDTH / 2, max(xs) + 0.145, y + INPUT_WIDTH / 2)
+    low, high = rows[0] - INPUT_WIDTH / 2, rows[-1] + INPUT_WIDTH / 2
+    block.box(METAL4, join_x - 0.1, low, join_x + 0.1, high)
+    block.box(METAL4_PIN, join_x - 0.1, low, join_x + 0.1, high)
+    middle = pya.DPoint(join_x, (rows[0] + rows[-1]) / 2)
+    for spec in (METAL4_PIN, METAL4_TEXT):
+        block.cell.shapes(block.layer(spec)).insert(pya.DText(net, pya.DTrans(middle.x, middle.y)))
+
+
+METAL2_PIN = (10, 2)
+METAL2_TEXT = (10, 25)
+
+# cascode stacked on a pair unit: active gap, gate contact offset from the pair drain
+STACK_GAP = 0.95
+GATE_OFFSET = 0.43
+
+
+def strip_centres(block, kind, size, x, y):
+    child = block.variant(kind, mos_params(size))
+    trans = pya.DCplxTrans(1.0, 0, False, x, y)
+    return [b.center().x for b in block.shapes_of(child, trans, METAL1)]
+
+
+def local_track(block, net, y, left, right, label=False):
+    """Metal2 track that stays inside the block, with no spine."""
+    block.box(METAL2, left - 0.145, y - 0.1, right + 0.145, y + 0.1)
+    if label:
+        block.box(METAL2_PIN, left - 0.145, y - 0.1, right + 0.145, y + 0.1)
+        for spec in (METAL2_PIN, METAL2_TEXT):
+            block.cell.shapes(block.layer(spec)).insert(
+                pya.DText(net, pya.DTrans((left + right) / 2, y)))
+
+
+def drop(block, x, low, high):
+    block.box(METAL1, x - 0.08, low, x + 0.08, high)
+
+
+def cascode_on(block, size, drain_x, pair_top):
+    """Cascode unit right above a pair unit, its source strip on the pair's drain strip.
+
+    The gate is contacted below the active, beside the drain run, so that the run stays
+    one straight Metal1 strip. Returns the gate contact and the cascode drain strip."""
+    base = pair_top + STACK_GAP
+    strips = strip_centres(block, "nmos", size, 0.0, 0.0)
+    x = drain_x - strips[0]
+    block.pcell("nmos", mos_params(size), x, base)
+    drop(block, drain_x, pair_top, base)
+
+    # gate poly brought down to a contact clear of the pair's poly
+    fingers = block.shapes_of(block.variant("nmos", mos_params(size)),
+                              pya.DCplxTrans(1.0, 0, False, x, base), POLY)
+    gate_x = drain_x + GATE_OFFSET
+    contact_y = pair_top + 0.59
+    block.box(POLY, fingers[0].left, pair_top + 0.38, gate_x + 0.15, base - 0.15)
+    block.via("GatPoly", "Metal1", gate_x, contact_y)
+    # the contact pads alone are below the Metal1 minimum area
+    block.box(METAL1, gate_x - 0.145, contact_y - 0.16, gate_x + 0.145, contact_y + 0.16)
+    block.via("Metal1", "Metal2", gate_x, contact_y)
+    return gate_x, contact_y, x + strips[1], base + size["w"]
+
+
+def tied_dummy(block, row, size):
+    """NMOS dummy with its strips run down into the gate bar, all on the vss gate track."""
+    child, trans = block.pcell("nmos", mos_params(size), row.x, row.y)
+    strips = block.shapes_of(child, trans, METAL1)
+    fingers = block.shapes_of(child, trans, POLY)
+    bar = row.y - 0.33
+    block.box(POLY, fingers[0].left, row.y - 0.48, fingers[-1].right, row.y - 0.15)
+    for finger in fingers:
+        block.via("GatPoly", "Metal1", finger.center().x, bar)
+    block.box(METAL1, strips[0].left, bar - 0.08, strips[-1].right, bar + 0.08)
+    for strip in strips:
+        block.box(METAL1, strip.left, bar, strip.right, strip.bottom + 0.01)
+    block.connect(row, GATE + "vss", (strips[0].left + strips[-1].right) / 2, bar - 0.08, bar + 0.08)
+    active = block.shapes_of(child, trans, ACTIV)
+    row.x = max(b.right for b in active) + UNIT_GAP
+
+
 def preamp(layout):
     size = PREAMP
     block = Block(layout, "kunslicer_preamp",
                   ["inp", "inn", "outp", "outn", "ibias", "nbias", "vdd", "vss"])
-    # the inputs are kept apart by vss, since their coupling counts twice in a differential drive
-    for net in ["inp", "vss", "inn", "vdd", "outp", "outn", "ibias", "nbias",
-                "tail", "drain_n", "drain_p", "casc", "replica", "pmirror"]:
+    # Spines from the block outward. drain_n, drain_p, outp and outn stay inside the
+    # pair and cascode columns, and the inputs go up to Metal4, so none of them has a spine.
+    for net in ["vss", "casc", "vdd", "nbias", "ibias", "tail", "replica", "pmirror"]:
         block.net(net)
     floor = Floor(block)
 
-    # bias mirror of the DAC, long fingers
+    # Bias mirror of the DAC, long fingers. The cascode bias replica sits ahead of the
+    # first unit, next to the spines, so that its tracks do not run over the mirror.
     for index in range(size["nbias_units"]):
-        row = floor.row(tracks(["vss", "nbias"], ["nbias"]))
+        if index == 0:
+            row = floor.row(tracks(["vss", "nbias", "replica", "casc"], ["nbias", "casc"]))
+            row.mos("nmos", size["replica"], "casc", "casc", "replica")
+            row.gap(1.0)
+        else:
+            row = floor.row(tracks(["vss", "nbias"], ["nbias"]))
         row.mos("nmos", unit(size["nbias"], size["nbias_units"]), "nbias", "nbias", "vss")
         floor.close(row)
 
@@ -349,7 +462,7 @@ def preamp(layout):
     tail_unit = unit(size["tail"], size["tail"]["ng"] // fingers)
     ref_unit = unit(size["ref"], size["ref"]["ng"] // fingers)
     dummy = {"w": tail_unit["w"] / fingers, "l": tail_unit["l"], "ng": 1}
-    for pattern in ("DTTRTSTTD", "DTRTTTRTD"):
+    for pattern in ("DTTRTTRTTD", "DTRTSTTRTD"):
         row = floor.row(tracks(["vss", "tail", "ibias", "pmirror"], ["ibias", "vss"]))
         for letter in pattern:
             if letter == "T":
@@ -362,40 +475,128 @@ def preamp(layout):
                 row.mos("nmos", dummy, "vss", "vss", "vss")
         floor.close(row)
 
-    # input pair, ABBA over BAAB, dummies at both ends
-    pair_unit = unit(size["pair"], size["pair"]["ng"])
-    for pattern in ("DABBAD", "DBAABD"):
-        row = floor.row(tracks(["tail", "drain_n", "drain_p", "vss"], ["inp", "vss", "inn"]))
-        for letter in pattern:
-            if letter == "A":
-                row.mos("nmos", pair_unit, "drain_n", "inp", "tail")
-            elif letter == "B":
-                row.mos("nmos", pair_unit, "drain_p", "inn", "tail")
-            else:
-                row.mos("nmos", {"w": pair_unit["w"], "l": pair_unit["l"], "ng": 1}, "vss", "vss", "vss")
-        floor.close(row)
+    # PMOS mirror of the DAC bias
+    floor.y += 1.0
+    row = floor.row(tracks(["vdd", "pmirror", "nbias"], ["pmirror", "vdd"]))
+    start = row.x
+    dummy_p = {"w": size["pmirror"]["w"], "l": size["pmirror"]["l"], "ng": 1}
+    row.mos("pmos", dummy_p, "vdd", "vdd", "vdd")
+    row.mos("pmos", size["pmirror"], "pmirror", "pmirror", "vdd")
+    row.mos("pmos", size["pout"], "nbias", "pmirror", "vdd")
+    row.mos("pmos", dummy_p, "vdd", "vdd", "vdd")
+    row.gap(0.6)
+    row.tap("ntap1", "vdd", 1.0)
+    floor.well(row, start)
 
-    # cascodes interleaved, then the bias replica
+    # Input pair ABBA between dummies, each unit under its own cascode, and a tap and bleed
+    # pair in a well at each end, drawn alike, so that the two drain tracks come out exactly
+    # as long. Over the pair run only the drain tracks, far apart, with tail between them,
+    # which is quiet for a differential signal. The dummies are tied through their gate
+    # bars, and each bleed pair has its own vdd track, the right one taken up to the load
+    # supply on Metal3.
+    pair_unit = unit(size["pair"], 2)
+    pair_dummy = {"w": pair_unit["w"] / pair_unit["ng"], "l": pair_unit["l"], "ng": 1}
     cascode_unit = unit(size["cascode"], size["cascode"]["ng"])
-    row = floor.row(tracks(["drain_n", "drain_p", "outn", "outp", "vss", "casc", "replica"], ["casc", "vss"]))
-    for letter in "DABBAD":
-        if letter == "A":
-            row.mos("nmos", cascode_unit, "outn", "casc", "drain_n")
-        elif letter == "B":
-            row.mos("nmos", cascode_unit, "outp", "casc", "drain_p")
-        else:
-            row.mos("nmos", {"w": cascode_unit["w"], "l": cascode_unit["l"], "ng": 1}, "vss", "vss", "vss")
-    row.gap(1.0)
-    row.mos("nmos", size["replica"], "casc", "casc", "replica")
-    floor.close(row)
+    bleed_unit = unit(size["bleed"], size["bleed"]["ng"])
+    offsets = {"drain_n": 0.2, "left:vdd": 0.7, "tail": 1.2, "right:vdd": 1.7, "drain_p": 2.2,
+               GATE + "inp": -0.33, GATE + "vss": -0.8, GATE + "inn": -1.3, GATE + "pmirror": -1.9}
+    row = floor.row(offsets)
+    pair_top = row.y + pair_unit["w"] / pair_unit["ng"]
 
-    # loads side by side, feed resistor apart
-    height = max(size["rload"]["l"], size["rfeed"]["l"]) + 0.5
-    row = floor.row(dict(tracks(["outn", "outp", "casc"], above=height), vdd=-0.75))
-    resistor(block, row, size["rload"], "vdd", "outn")
-    resistor(block, row, size["rload"], "vdd", "outp")
-    row.gap(2.0)
-    resistor(block, row, size["rfeed"], "vdd", "casc")
+    def bleeds(supply):
+        """Tap and bleed pair, the sources outside."""
+        # The kit grows a buried layer under wide wells; a well edge 0.7 um past the tap
+        # keeps its union with the tap's own buried layer 1 um wide (NBL.a).
+        well_left = row.x + 0.4 - 0.7
+        row.tap("ntap1", supply, 1.0)
+        row.x -= 0.4
+        first = len(row.implant)
+        row.mos("pmos", bleed_unit, "drain_n", "pmirror", supply)
+        row.mos("pmos", bleed_unit, supply, "pmirror", "drain_p")
+        implant = pya.DBox()
+        for shape in row.implant[first:]:
+            implant += shape
+        block.box(PSD, implant.left, implant.bottom, implant.right, implant.top)
+        block.box(NWELL, well_left, row.y - 0.31, row.x - UNIT_GAP + 0.31,
+                  row.y + bleed_unit["w"] + 0.31)
+
+    row.x = 0.7
+    bleeds("left:vdd")
+    row.gap(0.8)
+
+    lifts = {"inp": [], "inn": []}
+    columns = []
+    pair_left = row.x
+    for letter in "DABBAD":
+        if letter == "D":
+            tied_dummy(block, row, pair_dummy)
+            continue
+        net = "inp" if letter == "A" else "inn"
+        drain = "drain_n" if letter == "A" else "drain_p"
+        drain_x = strip_centres(block, "nmos", pair_unit, row.x, row.y)[1]
+        row.mos("nmos", pair_unit, drain, net, "tail")
+        x = row.reach[GATE + net][0]
+        lifts[net].append((x, lift(block, row, GATE + net, x)))
+        columns.append((letter, cascode_on(block, cascode_unit, drain_x, pair_top)))
+    pair_right = row.x - UNIT_GAP
+    row.gap(1.0)
+    bleeds("right:vdd")
+    right_supply = row.reach.pop("right:vdd")
+    local_track(block, "vdd", row.tracks["right:vdd"], *right_supply)
+    riser_x = right_supply[1]
+    supply_y = row.tracks["right:vdd"]
+    block.via("Metal2", "Metal3", riser_x, supply_y)
+
+    input_line(block, "inp", lifts["inp"], pair_left - 0.6)
+    input_line(block, "inn", lifts["inn"], pair_right + 0.6)
+
+    # drain tracks, no spines
+    for net in ("drain_n", "drain_p"):
+        low, high = row.reach.pop(net)
+        local_track(block, net, row.tracks[net], low, high)
+
+    # cascode gates on one track in the gap between pair and cascodes
+    gate_xs = [gate_x for _, (gate_x, _, _, _) in columns]
+    row.tracks["gap:casc"] = columns[0][1][1]
+    row.reach["gap:casc"] = (min(gate_xs), max(gate_xs))
+
+    # Outputs straight up from the cascode drains to two tracks, the loads standing on
+    # them. Both tracks span the same columns, so that outp and outn match.
+    cascode_top = columns[0][1][3]
+    out_y = {"outn": cascode_top + 0.35, "outp": cascode_top + 1.61}
+    drains = {"outn": [], "outp": []}
+    for letter, (_, _, drain_x, _) in columns:
+        net = "outn" if letter == "A" else "outp"
+        drains[net].append(drain_x)
+        drop(block, drain_x, cascode_top, out_y[net] + 0.105)
+        block.via("Metal1", "Metal2", drain_x, out_y[net])
+    left = min(drains["outn"] + drains["outp"])
+    right = max(drains["outn"] + drains["outp"])
+    for net in ("outn", "outp"):
+        local_track(block, net, out_y[net], left, right, label=True)
+    floor.close(row, out_y["outp"] + 0.105, tie=False)
+
+    # loads over the first two columns (outn, then outp), feed resistor at the left end
+    # the bottom pads clear the via pads of the outp track by the Metal1 space
+    load_y = out_y["outp"] + 0.8
+    load_top = size["rload"]["l"] + 0.48
+    feed_top = size["rfeed"]["l"] + 0.48
+    row = Row(block, load_y, {"load:vdd": load_top, "feed:vdd": feed_top, "feed:casc": -0.28}, 0.0)
+    floor.rows.append(row)
+    resistor(block, row, size["rfeed"], "feed:casc", "feed:vdd")
+    params = {"w": um(size["rload"]["w"]), "l": um(size["rload"]["l"]), "b": "0"}
+    for net, drain_x in (("outn", drains["outn"][0]), ("outp", drains["outp"][0])):
+        child, trans = block.pcell("rppd", params, drain_x - size["rload"]["w"] / 2, load_y)
+        pads = sorted(block.shapes_of(child, trans, METAL1), key=lambda b: b.bottom)
+        drop(block, drain_x, out_y[net] - 0.105, pads[0].bottom + 0.01)
+        block.connect(row, "load:vdd", drain_x, pads[-1].bottom, pads[-1].top)
+
+    # right bleed pair's supply riser
+    low, _ = row.reach["load:vdd"]
+    row.reach["load:vdd"] = (low, riser_x)
+    riser_top = row.tracks["load:vdd"]
+    block.via("Metal2", "Metal3", riser_x, riser_top)
+    block.box(METAL3, riser_x - 0.1, supply_y - 0.1, riser_x + 0.1, riser_top + 0.1)
     floor.close(row)
 
     # bypass capacitors, tracks below
@@ -403,19 +604,6 @@ def preamp(layout):
     capacitor(block, row, size["ccasc"], "casc", "vss")
     capacitor(block, row, size["cnbias"], "nbias", "vss")
     floor.close(row, row.y + size["ccasc"]["l"] + 0.6)
-
-    # PMOS mirror in its own well, with the well tie
-    floor.y += 1.0
-    row = floor.row(tracks(["vdd", "pmirror", "nbias"], ["pmirror", "vdd"]))
-    start = row.x
-    dummy_p = {"w": size["pmirror"]["w"], "l": size["pmirror"]["l"], "ng": 1}
-    row.mos("pmos", dummy_p, "vdd", "vdd", "vdd")
-    row.mos("pmos", size["pmirror"], "pmirror", "pmirror", "vdd")
-    row.mos("pmos", size["pmirror"], "nbias", "pmirror", "vdd")
-    row.mos("pmos", dummy_p, "vdd", "vdd", "vdd")
-    row.gap(0.6)
-    row.tap("ntap1", "vdd", 1.0)
-    floor.well(row, start)
     return floor.finish()
 
 
