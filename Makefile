@@ -100,9 +100,10 @@ CROSSINGS  := bench/crossings.toml
 CROSSING_CORNERS := ff_hot_low fs_hot_low sf_hot_low ss_cold_high ff_highres ss_lowres_cold tt_vcm_low tt_vcm_high
 HEADROOM_RUNS := $(BUILD)/signoff/kunslicer-crossings.sim.headroom/spec/headroom
 
-# VDS against VDSAT at codes 0, 31 and 63, every corner and crossing; fails below 50 mV
+# VDS against VDSAT at codes 0, 31 and 63, every corner and crossing; fails below 50 mV.
+# It probes the devices by name, so it runs on the schematic (wiring leaves the DC point alone).
 headroom:
-	$(SIGNOFF) sim $(CROSSINGS) headroom --samples 0 -j $(JOBS)
+	$(SIGNOFF) sim $(CROSSINGS) headroom --samples 0 --schematic -j $(JOBS)
 	python3 bench/headroom.py $(CROSSINGS) $(HEADROOM_RUNS)
 
 # delay without mismatch, as its row; trim and the system bench with 2 mismatch samples.
