@@ -29,9 +29,15 @@ vclk clk_src 0 pulse(0 {vdd} 0.2n 30p 30p 0.6n 2n)
 .control
 save xdut.latp_n xdut.latn_n
 
-* trip point of each code, 14 halvings of +-80 mV
-* code 31 is measured again at the end: the sample must not change across the runs
+* trip point of each code by bisection: codes 0, 31 and 63 over +-80 mV in 12 halvings; code 32
+* over +-10 mV around the code-31 trip point in 9 halvings, as it lies within a few steps of it.
+* Both end at 39 uV, under a tenth of the smallest step of any run so far.
+* A trip point that ends at the edge of its window was not inside it: the bench then prints no
+* figure, and the row fails as not measured.
+* code 31 is measured again at the end, on the same points as the first time: the sample must
+* not change across the runs, so repeat_mv is 0
 set pass = 0
+set window_ok = 1
 foreach code 0 31 32 63 31
   let rest = $code
   foreach bit_index 0 1 2 3 4 5
@@ -39,9 +45,21 @@ foreach code 0 31 32 63 31
     alter etrim$bit_index gain = $&bit
     let rest = floor(rest / 2)
   end
-  set low = -0.08
-  set high = 0.08
-  repeat 14
+  if $pass <> 2
+    set low = -0.08
+    set high = 0.08
+    let halvings = 12
+  else
+    let edge = $trip_2 / 1e3 - 0.01
+    set low = "$&edge"
+    let edge = $trip_2 / 1e3 + 0.01
+    set high = "$&edge"
+    let halvings = 9
+  end
+  set window_low = "$low"
+  set window_high = "$high"
+  let done_halvings = 0
+  while done_halvings < halvings
     let middle = ($low + $high) / 2
     set middle = "$&middle"
     alter vinput dc = $middle
@@ -54,6 +72,10 @@ foreach code 0 31 32 63 31
       set low = "$middle"
     end
     destroy all
+    let done_halvings = done_halvings + 1
+  end
+  if $low = $window_low | $high = $window_high
+    set window_ok = 0
   end
   let trip = ($low + $high) / 2 * 1e3
   let pass = $pass + 1
@@ -75,13 +97,17 @@ let offset_share = offset_mv / range_mv
 let step_mv = (trip63 - trip0) / 63
 let carry_step_mv = trip32 - trip31
 let repeat_mv = abs(again31 - trip31)
-echo "trip0_mv = $&trip0"
-echo "trip63_mv = $&trip63"
-echo "offset_mv = $&offset_mv"
-echo "range_mv = $&range_mv"
-echo "offset_share = $&offset_share"
-echo "step_mv = $&step_mv"
-echo "carry_step_mv = $&carry_step_mv"
-echo "repeat_mv = $&repeat_mv"
+if $window_ok = 1
+  echo "trip0_mv = $&trip0"
+  echo "trip63_mv = $&trip63"
+  echo "offset_mv = $&offset_mv"
+  echo "range_mv = $&range_mv"
+  echo "offset_share = $&offset_share"
+  echo "step_mv = $&step_mv"
+  echo "carry_step_mv = $&carry_step_mv"
+  echo "repeat_mv = $&repeat_mv"
+else
+  echo "trim: a trip point ended at the edge of its window, so no figure is printed"
+end
 .endc
 .end

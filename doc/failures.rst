@@ -55,6 +55,17 @@ Fix: ``tran 20p 499n 0 20p``. One run at typ then took about 3 minutes of CPU
 (``signoff sim signoff/kunslicer.toml system --corner typ --samples 2``, PRBS-7 without error on
 both samples).
 
+Later, with the preamplifier and latch extracted, a CI run took 207 CPU-minutes, 140 of them in
+30 system runs of about 280 CPU-seconds each. The bench now runs at reltol 3e-4 with a 40 ps
+largest step, and its staircases span +-2.0 mV instead of +-2.5 mV (480 ns instead of 500 ns).
+``signoff sim`` of copies of the bench at typ and slow_cold, samples 1 and 2, gave 260 CPU-seconds
+a run with the 40 ps step alone, about 190 at reltol 3e-4 and 130 at 1e-3. At 3e-4 the trim codes
+were the same as at 1e-4, and the trip points the same at typ and within one 0.1 mV step at
+slow_cold; at 1e-3 a typ sample moved by one step too, so 3e-4 was kept. The trim bench takes
+fewer halvings: 9 for code 32, over +-10 mV around the code-31 trip point, and 12 for the others
+over +-80 mV, instead of 14 for all. At typ, samples 1 and 2, that saved about a tenth of the
+CPU time, and gave the same trip points within 5 uV and the same carry step within 30 uV.
+
 The decision did not follow the input at 2 GS/s
 -----------------------------------------------
 
@@ -79,7 +90,8 @@ the worst samples (-0.9 and 1.7 mV), so it is not precharge memory. The likely c
 latch's gate load on the latch outputs, which depends on the state that it holds; that is not
 shown yet. The CI run named in the README, with the equaliser, gave 1.0 to 1.7 mV at slow_cold
 and -1.0 to -0.8 mV at fast_cold. Not fixed; the residual offset rows still pass, with 1.35 mV
-as the worst sample, at fast_cold.
+as the worst sample, at fast_cold. The cause was shown later, and the state-dependent part
+removed, in "Hysteresis came from the SR latch, in two ways" below.
 
 Trim bench lost operating points
 --------------------------------
@@ -131,8 +143,8 @@ the mirror image of the other; the spines mirror about the centre line (clk on i
 edge); the clock gate track lies between the two output gate tracks. The wiring is then dp
 8.25 fF, dn 8.52 fF, outp_n 8.2 fF and outn_n 8.8 fF, and the same command gave 314 ps.
 
-Drawn latch too slow at the slow corners (open)
------------------------------------------------
+Drawn latch too slow at the slow corners
+----------------------------------------
 
 With the latch drawn as above, ``signoff run signoff/kunslicer_latch.toml -j 2`` gave a delay
 of 314.2 ps at typ, 551.4 ps at slow_cold, 561.5 ps at slow_hot, 191.9 ps at fast_cold and
@@ -164,7 +176,9 @@ None of these moves the outputs much, because most of their metal is the track a
 style itself: four Metal2 tracks of 2.6 to 3.9 um, a Metal3 spine across two rows and Metal1
 runs from the 0.4 um PMOS up to tracks above them. Not fixed. The outputs need a tighter
 layout, with the cross-coupled NMOS and PMOS of one side in one column and the output on Metal1,
-or the latch must be sized for the drawn load.
+or the latch must be sized for the drawn load. The compact redraw of the re-sized latch did
+the first ("Compact latch: wiring above its targets" below, and the latch section of
+doc/layout.rst), and the delay row is met with it.
 
 Hysteresis came from the SR latch, in two ways
 ----------------------------------------------
@@ -332,7 +346,8 @@ with the gain down to 2.81 at typ. At ff_hot_low, code 63, the pair and the casc
 380 mV against 374 mV of VDSAT, so 100 mV more room below the outputs is needed there. That
 needs a smaller tail node (a larger pair VGS, which fails the slow_cold tail), a higher output
 common mode (less gain) or lower VDSAT (wider cascodes, which take the slow_cold bandwidth below
-1.5 GHz: 1.48 GHz with 12 um cascodes). It is left open, with these figures.
+1.5 GHz: 1.48 GHz with 12 um cascodes). Two more attempts followed, a current bleed at the
+outputs and then into the cascode sources. The second met the mark (below, and doc/headroom.rst).
 
 Delay bench with mismatch at a crossing
 ---------------------------------------
@@ -529,8 +544,8 @@ before. ``signoff run signoff/kunslicer_preamp.toml -j 2`` failed M1.b (0.165 um
 the resistor's top pad and the via pad of the track), and the same at the feed resistor. Fix:
 the tracks of outn and casc now sit over the top pads, so that both pads merge.
 
-Drawn preamplifier wiring cuts the bandwidth (open)
----------------------------------------------------
+Drawn preamplifier wiring cuts the bandwidth
+--------------------------------------------
 
 ``signoff sim signoff/kunslicer.toml headroom --corner slow_cold --samples 0 --schematic``
 gives a bandwidth of 1.38 GHz at code 31. With the blocks extracted the same bench stops,
@@ -624,4 +639,7 @@ The target of 1.3 GHz is not met. The 2 fF on each output cost as much as the 6 
 drain net, and 0.5 to 0.6 fF of each output's figure is its coupling to the drain net between
 the Metal1 strips of the cascode units.
 The latch's own input wiring costs another 0.06 GHz. The top netlist still adds its estimated
-5 fF on each preamplifier output, in the schematic and the extracted runs alike.
+5 fF on each preamplifier output, in the schematic and the extracted runs alike. With the
+compact latch merged, ``signoff sim signoff/kunslicer.toml bandwidth`` gives 1.13 GHz at
+slow_cold (commit 0d9fc83). The delay row is still met there with 388.5 ps, and the budget stays
+on the pending list.

@@ -510,3 +510,88 @@ prints them for each corner).
       tt_vcm_low         97.2 mV  xmtail, code 63   DAC  423.8 mV
       tt_vcm_high       147.3 mV  xmin_n, code 63   DAC  421.9 mV
     smallest held margin = 51.8 mV
+
+Crossings
+---------
+
+After the latch and preamplifier were drawn, ``make crossings JOBS=6`` ran the delay bench
+without mismatch, and the trim and system benches with 2 mismatch samples, at the eight
+crossings of bench/crossings.toml, on the netlists of commit 1028b7a with the preamplifier and
+latch extracted (SR latch and DAC schematic). Its logs are in build/crossings/. Every binding
+row that these benches carry was met at every crossing. The own hysteresis row was missed at
+ss_lowres_cold, which is the cold case of the open item in doc/failures.rst, and make exits
+non-zero for that miss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 16 14 14 14 14
+
+   * - Crossing
+     - Delay (ps)
+     - Trim range (mV)
+     - Residual (mV)
+     - Hysteresis (mV)
+     - PRBS-7 errors
+     - Trim code
+   * - ff_hot_low
+     - 188.3
+     - 30.5 to 31.0
+     - -0.35 to 0.25
+     - 0
+     - 0
+     - 28 to 34
+   * - fs_hot_low
+     - 253.2
+     - 28.8 to 29.3
+     - 0.15 to 0.45
+     - 0
+     - 0
+     - 29 to 34
+   * - sf_hot_low
+     - 256.1
+     - 30.5 to 31.1
+     - 0.15 to 0.35
+     - -0.1 to 0
+     - 0
+     - 29 to 34
+   * - ss_cold_high
+     - 208.6
+     - 32.4 to 32.9
+     - -0.35 to 0.65
+     - 0
+     - 0
+     - 29 to 35
+   * - ff_highres
+     - 118.5
+     - 29.0 to 29.6
+     - -0.35 to -0.25
+     - -0.1 to 0
+     - 0
+     - 28 to 34
+   * - ss_lowres_cold
+     - 417.2
+     - 23.4 to 24.0
+     - 0.55 to 0.85
+     - 1.1 to 1.4
+     - 0
+     - 29 to 35
+   * - tt_vcm_low
+     - 198.7
+     - 30.8 to 31.3
+     - -0.15 to 0.15
+     - -0.1 to 0
+     - 0
+     - 29 to 34
+   * - tt_vcm_high
+     - 196.1
+     - 27.9 to 28.4
+     - -0.25 to 0.45
+     - -0.1 to 0
+     - 0
+     - 29 to 34
+
+The limits are 450 ps for the delay, at least 15 mV of trim range, 1.5 mV of residual offset and
+no PRBS-7 error. The offset share (untrimmed offset over reach) stayed within -0.14 to 0.09, and
+the slowest crossing, ss with resistors bcs at -20 C, keeps 33 ps (7%) under the delay limit.
+It is slower than any locked corner (388.5 ps at slow_cold in the same state of the design)
+and is not one of them, so it is held here and not in CI.

@@ -170,13 +170,19 @@ def test_system_known_offset_and_code(schedule):
 
 
 def test_system_residual_is_worst_trip_not_midpoint(schedule):
-    figures = measure.system_figures(system_columns(schedule, 0.0, hysteresis_mv=4.0), schedule, VDD)
-    assert figures["trip_rising_mv"] == pytest.approx(2.05)
-    assert figures["trip_falling_mv"] == pytest.approx(-1.95)
-    assert figures["residual_mv"] == pytest.approx(2.05)
-    assert figures["hysteresis_mv"] == pytest.approx(4.0)
-    mirrored = measure.system_figures(system_columns(schedule, -0.2, hysteresis_mv=4.0), schedule, VDD)
-    assert mirrored["residual_mv"] == pytest.approx(-2.15)
+    figures = measure.system_figures(system_columns(schedule, 0.0, hysteresis_mv=3.0), schedule, VDD)
+    assert figures["trip_rising_mv"] == pytest.approx(1.55)
+    assert figures["trip_falling_mv"] == pytest.approx(-1.45)
+    assert figures["residual_mv"] == pytest.approx(1.55)
+    assert figures["hysteresis_mv"] == pytest.approx(3.0)
+    mirrored = measure.system_figures(system_columns(schedule, -0.2, hysteresis_mv=3.0), schedule, VDD)
+    assert mirrored["residual_mv"] == pytest.approx(-1.65)
+
+
+def test_system_trip_beyond_the_staircase_is_no_figure(schedule):
+    # 4 mV of hysteresis puts both trip points 2 mV out, past the +-2 mV staircase
+    with pytest.raises(measure.MeasureError, match="finds no trip point"):
+        measure.system_figures(system_columns(schedule, 0.0, hysteresis_mv=4.0), schedule, VDD)
 
 
 def test_system_counts_flipped_and_missing_bits(schedule):
