@@ -67,7 +67,7 @@ test-py: $(PYTHON)
 test: test-py test-rtl
 
 # The main job: calibration and PRBS-7 at the typical corner
-system: cosim
+system: cosim layout
 	$(SIGNOFF) sim $(CONFIG) system --corner typ -j $(JOBS)
 
 # Layout of the preamplifier and latch
@@ -115,7 +115,7 @@ space := $(empty) $(empty)
 CROSSING_LIST := $(subst $(space),$(comma),$(CROSSING_CORNERS))
 CROSSING_LOGS := $(BUILD)/crossings
 
-crossings: cosim
+crossings: cosim layout
 	mkdir -p $(CROSSING_LOGS)
 	$(SIGNOFF) sim $(CROSSINGS) delay --corner $(CROSSING_LIST) --samples 0 $(SIM_FLAGS) -j $(JOBS) \
 		--out $(CROSSING_LOGS)/delay 2>&1 | tee $(CROSSING_LOGS)/delay.log
