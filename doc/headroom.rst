@@ -520,7 +520,9 @@ crossings of bench/crossings.toml, on the netlists of commit 1028b7a with the pr
 latch extracted (SR latch and DAC schematic). Its logs are in build/crossings/. Every binding
 row that these benches carry was met at every crossing. The own hysteresis row was missed at
 ss_lowres_cold, which is the cold case of the open item in doc/failures.rst, and make exits
-non-zero for that miss.
+non-zero for that miss. These runs took the system and trim benches as they were at 1028b7a;
+both were shortened after it (doc/failures.rst, "System bench too slow for CI"), and the
+crossings were not run again with the shorter benches.
 
 .. list-table::
    :header-rows: 1

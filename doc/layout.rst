@@ -171,18 +171,21 @@ extracted rows, at each corner:
    * - kunslicer_latch
      - 15.0 x 16.1
      - delay (ps)
-     - 201.8
-     - 384.1
-     - 372.8
-     - 121.6
-     - 367.2
+     - 198.9
+     - 392.7
+     - 353.9
+     - 120.4
+     - 373.6
      - at most 450
 
-The figures come from ``signoff run signoff/kunslicer_preamp.toml -j 2`` and ``signoff run
-signoff/kunslicer_latch.toml -j 2``, after ``make layout``, since signoff does not build the
-layout. The latch's worst corner is 21 ps under the 405 ps that we aim for as a layout margin.
-Its delay is the slower of the two decisions, which differ by 22 ps at slow_cold in this
-bench (doc/failures.rst).
+The figures come from the CI run named in the README (commit 7d47124), where .ci/run runs
+``signoff run signoff/kunslicer_preamp.toml -j 1`` and ``signoff run
+signoff/kunslicer_latch.toml -j 1`` after ``make layout``, since signoff does not build the
+layout. In these configurations the one drawn cell is extracted and the other blocks are
+schematic. The latch's worst corner is 12 ps under the 405 ps that we aim for as a layout
+margin. Its delay is the slower of the two decisions, which differ by 35 ps at slow_cold in this
+bench (392.7 ps rising, 358.0 ps falling). With both cells extracted in kunslicer.toml, the same
+CI run gave a delay of 388.5 ps at slow_cold, and cin of 35.19 fF at fast_cold.
 
 The latch's nets carry the wiring below, summed per net from build/extracted/kunslicer_latch.spice
 after ``signoff extract signoff/kunslicer_latch.toml kunslicer_latch``. The whole cell has
@@ -199,8 +202,11 @@ tail                5.22
 clk                 4.23
 ==================  ===========  ===========
 
-In the whole slicer (signoff/kunslicer.toml, preamplifier and latch extracted, SR latch and DAC
-schematic) ``signoff sim signoff/kunslicer.toml delay kickback --corner
+The figures below, up to the bandwidth bench, were run on the latch branch (commit 71a3eb4),
+with the first preamplifier layout; the preamplifier was redrawn after that, and the README
+gives the figures of the present layout. In the whole slicer (signoff/kunslicer.toml,
+preamplifier and latch extracted, SR latch and DAC schematic) ``signoff sim
+signoff/kunslicer.toml delay kickback --corner
 typ,slow_cold,slow_hot,fast_cold,slow_hot_lowres -j 2`` and ``signoff sim signoff/kunslicer.toml
 delay2g --corner typ`` give:
 
@@ -229,8 +235,9 @@ as the headroom bench, in signoff/kunslicer.toml and in bench/crossings.toml ali
 1.50 GHz of the headroom record was measured before the latch speed-up, whose input pair went
 from 3 um to 6 um. The same run with the earlier latch netlist put back gives 1.504 GHz.
 
-In the whole slicer (signoff/kunslicer.toml, preamplifier and latch extracted, SR latch and
-DAC schematic), ``signoff sim signoff/kunslicer.toml bandwidth cin kickback --corner
+On the preamplifier branch (commit 36a1c7c, the redrawn preamplifier with the latch before its
+compact redraw), in the whole slicer (signoff/kunslicer.toml, preamplifier and latch extracted,
+SR latch and DAC schematic), ``signoff sim signoff/kunslicer.toml bandwidth cin kickback --corner
 typ,slow_cold,fast_cold -j 2`` gives the extracted column below. The schematic bandwidth comes
 from ``signoff sim signoff/kunslicer.toml bandwidth --corner CORNER --samples 0 --schematic``
 (slow_cold alone, then typ and fast_cold).
@@ -279,9 +286,11 @@ from ``signoff sim signoff/kunslicer.toml bandwidth --corner CORNER --samples 0 
      - 314.2 ps
      -
 
-The drawn wiring still costs 11% of the bandwidth at slow_cold, against 36% in the first
-layout at these sizes. Both figures, and the budget of 1.5 GHz, include the latch's gate load
-and the DAC. doc/failures.rst shows where the rest goes.
+On that branch the drawn wiring cost 11% of the bandwidth at slow_cold, against 36% in the
+first layout at these sizes. Both figures, and the budget of 1.5 GHz, include the latch's gate
+load and the DAC. doc/failures.rst shows where the rest goes. With the compact latch merged
+(commit 0d9fc83) the extracted bandwidth at slow_cold is 1.13 GHz; the cause of that further
+drop was not looked into.
 
 Own rule check
 --------------

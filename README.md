@@ -29,24 +29,85 @@ the blocks.
 
 ## Results
 
-Two columns of figures, at each row's worst corner:
+Two sets of figures, each at the row's worst corner, and the typical corner of the second:
 
 - **Schematic**: every block from its netlist with the estimated wire loads, from
   `signoff sim signoff/kunslicer.toml system trim delay delay2g kickback cin noise bandwidth
-  --schematic -j 8` on commit SCHEMCOMMIT (not a sign-off run).
+  --schematic -j 8` on commit a539242 (not a sign-off run).
 - **Core extracted**: the preamplifier and the latch extracted from their layouts (capacitance),
   the SR latch and the DAC schematic, from `signoff run signoff/kunslicer.toml` in the CI run
   named below. signoff labels these rows "on the schematic", since the SR latch, the DAC and the
   kit's cells stay SPICE; no figure here is fully extracted.
 
+The CI run: `.ci/run` on a clean clone of commit 7d47124 with ../shared beside it, CI=true and
+an empty HOME, on 2026-12-25. It exited 0 after 28 min 19 s of wall time on 8 cores, with 150.4
+CPU-minutes of user time (9024 s, from /usr/bin/time -v). In it, signoff/kunslicer.toml took
+1669 s and ended SIGNOFF OPEN, and signoff/kunslicer_latch.toml (83 s) and
+signoff/kunslicer_preamp.toml (23 s) each ended SIGNOFF PASS; make test passed 51 Python tests
+and 20 vote-window cases, and make rulecheck passed. The commits after 7d47124 change only
+documents and the reason text of one pending row. On a machine with 2 cores the wall time would
+be about the CPU time over 2, near 75 minutes; that was not run.
+
 Rows with mismatch give the range of the samples, or the sigma where the row takes a sigma.
 Both runs use the same benches and the same fixed mismatch seeds.
 
-RESULTS_TABLE
+| Row | Figure | Limit | Schematic, worst corner | Core extracted, typical | Core extracted, worst corner |
+|---|---|---|---|---|---|
+| function_typ, function | PRBS-7 bit errors after calibration, 6 samples | 0 | 0 at every corner | 0 | 0 at every corner |
+| residual_offset | residual offset after trim, larger of the two trip points, 6 samples | +-1.5 mV | -0.85 mV, slow_cold | -0.25 to 0.55 mV | 1.25 mV, slow_cold |
+| trip_after_zero (own) | trip point after a 0, 6 samples | +-1.5 mV | -0.55 mV, typ | -0.25 to 0.55 mV | 1.25 mV, slow_cold |
+| trip_after_one (own) | trip point after a 1, 6 samples | +-1.5 mV | -0.85 mV, slow_cold | -0.15 to 0.55 mV | -0.65 mV, slow_cold |
+| hysteresis (own) | trip after a 0 minus trip after a 1, 6 samples | +-0.5 mV | 0.9 mV, slow_cold (0.7 to 0.9 mV there): **missed**, pending | -0.1 to 0 mV | 1.6 mV, slow_cold (0.9 to 1.6 mV there): **missed**, pending |
+| trim_range | smaller one-sided reach, 12 samples | at least 15 mV | 21.83 mV, slow_cold | 27.67 to 32.18 mV | 21.81 mV, slow_cold |
+| trim_sigmas | sigma of offset over reach, 12 samples | at most 0.25 | 0.156, slow_cold | 0.127 | 0.139, slow_hot_lowres |
+| offset_sigma | untrimmed offset sigma, 12 samples (reported) | none | 4.63 mV, slow_hot_lowres | 3.83 mV | 4.27 mV, slow_hot_lowres |
+| delay | clock edge to q, worse edge, 5 mV, 1 GS/s | 450 ps | 358.0 ps, slow_cold | 197.2 ps | 388.5 ps, slow_cold (13.7% under the limit) |
+| delay_2g (stretch) | the same at 2 GS/s | 250 ps | 187.6 ps, typical only | 201.7 ps | typical only |
+| kickback | peak at the input pins | 3 mV | 1.35 mV, fast_cold | 1.09 mV | 1.56 mV, fast_cold |
+| cin | input capacitance per side, 1 GHz | 40 fF | 32.45 fF, fast_cold | 34.01 fF | 35.19 fF, fast_cold |
+| power | at 1 GS/s | 1.5 mW | 0.464 mW, typical only | 0.473 mW | typical only |
+| noise (stretch) | input noise, estimate from .noise of the preamplifier | 0.8 mV rms | 0.701 mV rms, slow_hot_lowres | 0.498 mV rms | 0.621 mV rms, slow_hot_lowres |
+| model_delay | model against transistor delay | 15% | not measured: no model yet | | pending |
+| flow_setup, flow_hold, flow_route | the logic's flow | | not measured: no flow yet | | pending |
+| logic_bench, logic_reset | the logic's bench on the model, reset test | | not measured: not built | | pending |
+
+Not rows: the bandwidth bench (differential -3 dB bandwidth of the preamplifier at code 31, with
+the latch and DAC load) gives 1.38 GHz at slow_cold in the schematic run above, and 1.13 GHz with
+the core extracted (`signoff sim signoff/kunslicer.toml bandwidth --corner slow_cold` on commit
+0d9fc83, whose netlists and layout script are those of this commit). The plan budgets 1.5 GHz;
+that budget is on the pending list.
+
+repeat_mv, the change of the code-31 trip point measured again in the same sample, was 0 in all
+60 trim runs of both columns.
+
+A sample's mismatch draw is not the same in the two columns (sample 1 at typ takes trim code 28
+on the schematic and 34 extracted), so compare ranges and worst figures, not single samples. The
+hysteresis at slow_cold is the open item of doc/failures.rst ("Hysteresis came from the SR
+latch, in two ways" and the attempts after it): within about 0.5 mV of the trip point the latch
+has not decided when the clock falls at -20 C and 1.08 V.
+
+The drawn blocks' own configurations, from the same CI run, with their one row each at the five
+corners: delay with the latch extracted and the other blocks schematic, 198.9 ps at typ and at
+most 392.7 ps (slow_cold); cin with the preamplifier extracted and the other blocks schematic,
+34.03 fF at typ and at most 35.22 fF (fast_cold). Both cells are DRC clean and LVS matched.
 
 ## Status
 
-STATUS
+The verdict of `signoff run signoff/kunslicer.toml` is SIGNOFF OPEN: every check that fails is
+on the pending list, `signoff/pending`, which CI prints. The drawn blocks' configurations,
+signoff/kunslicer_latch.toml and signoff/kunslicer_preamp.toml, end SIGNOFF PASS, with DRC, LVS
+and extraction passing and their planted layout fault caught.
+
+Open, and listed in signoff/pending:
+
+- the project's own hysteresis row at slow_cold (0.9 to 1.6 mV with the core extracted, against
+  +-0.5 mV), after seven recorded attempts (doc/failures.rst); the residual offset rows hold
+  there with 1.25 mV at worst;
+- the preamplifier's bandwidth budget of the plan (1.13 GHz at slow_cold with the core
+  extracted, against 1.5 GHz); no row holds it, and the delay row is met;
+- not built yet: the real-number model and its bench, the logic's self-checking bench around the
+  model and its reset test, the OpenROAD flow of the logic, the planted faults of the model and
+  the logic, the datasheet and the design note.
 
 Only SIGNOFF PASS is signed off; kunslicer.toml ends SIGNOFF OPEN, so the slicer as a whole is
 not signed off.
