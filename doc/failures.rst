@@ -64,7 +64,11 @@ were the same as at 1e-4, and the trip points the same at typ and within one 0.1
 slow_cold; at 1e-3 a typ sample moved by one step too, so 3e-4 was kept. The trim bench takes
 fewer halvings: 9 for code 32, over +-10 mV around the code-31 trip point, and 12 for the others
 over +-80 mV, instead of 14 for all. At typ, samples 1 and 2, that saved about a tenth of the
-CPU time, and gave the same trip points within 5 uV and the same carry step within 30 uV.
+CPU time, and gave the same trip points within 5 uV and the same carry step within 30 uV. A
+trip point that ends at the edge of its window gives no figure: a copy of the bench with the
+code-32 window narrowed to +-0.1 mV printed its message and no figure at typ
+(``signoff sim`` with ``--samples 0`` on a configuration that adds that copy as a bench).
+With both changes the CI run named in the README took 150.4 CPU-minutes in all.
 
 The decision did not follow the input at 2 GS/s
 -----------------------------------------------
