@@ -121,8 +121,11 @@ def test_missing_file(tmp_path):
     assert run(tmp_path / "absent.gds").returncode == 1
 
 
-def test_unreadable_file():
-    result = run(CASES / "not_a_layout.gds")
+def test_unreadable_file(tmp_path):
+    # a text file under a layout's name; kept as .txt so that no .gds is committed
+    path = tmp_path / "not_a_layout.gds"
+    path.write_bytes((CASES / "not_a_layout.txt").read_bytes())
+    result = run(path)
     assert result.returncode == 1
     assert "not a readable layout" in result.stderr
 
