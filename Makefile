@@ -79,7 +79,7 @@ PDK_KLAYOUT   = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 layout: $(LAYOUT_GDS)
 
-$(LAYOUT_GDS) &: layout/kunslicer_layout.py
+$(LAYOUT_GDS) &: layout/kunslicer_layout.py netlist/kunslicer_preamp.spice netlist/kunslicer_latch.spice
 	mkdir -p $(LAYOUT_BUILD)
 	KLAYOUT_PATH=$(PDK_KLAYOUT) $(KLAYOUT) -zz -r layout/kunslicer_layout.py
 

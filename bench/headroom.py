@@ -39,7 +39,7 @@ def main(config, runs):
     for corner in corner_names(config):
         log = runs / corner / "run.log"
         if not log.is_file():
-            continue
+            sys.exit(f"{log}: missing, so corner {corner} has no operating point")
         devices, nodes = read_log(log)
         if not devices:
             sys.exit(f"{log}: no operating point printed")

@@ -6,8 +6,10 @@ KLayout script, layout/kunslicer_layout.py, from the kit's PCells (library SG13_
 layout`` runs it and writes build/layout/kunslicer_preamp.gds and kunslicer_latch.gds, which are
 never committed. The SR latch and the trim DAC stay schematic with their estimated wire loads.
 
-Every size is in one table at the top of the script for each cell (PREAMP, LATCH), copied from
-the netlists. A size change in a netlist must be made in that table too, or LVS will fail.
+The script reads every device size from the netlists (netlist/kunslicer_preamp.spice and
+kunslicer_latch.spice), by the name of the device that each drawn role stands for, so a size is
+written in one place. Only the drawing's own choices are in the script: the mirror rows of six
+fingers and the DAC bias in two units.
 
 Floorplan
 ---------

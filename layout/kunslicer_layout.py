@@ -2,37 +2,43 @@
 import os
 import pya
 
-# preamplifier sizes (netlist/kunslicer_preamp.spice), split into the units drawn
-PREAMP = {
-    "pair": {"w": 10.0, "l": 0.3, "ng": 4},
-    "cascode": {"w": 8.0, "l": 0.3, "ng": 2},
-    "ref": {"w": 60.0, "l": 0.5, "ng": 24},
-    "tail": {"w": 165.0, "l": 0.5, "ng": 66},
-    "split": {"w": 5.0, "l": 0.5, "ng": 2},
-    "replica": {"w": 0.55, "l": 0.3, "ng": 1},
-    "pmirror": {"w": 2.0, "l": 0.5, "ng": 1},
-    "pout": {"w": 1.6, "l": 0.5, "ng": 1},
-    "bleed": {"w": 5.9, "l": 0.5, "ng": 2},
-    "nbias": {"w": 7.0, "l": 6.0, "ng": 14},
-    "rload": {"w": 0.5, "l": 7.2},
-    "rfeed": {"w": 0.5, "l": 14.0},
-    "rshift": {"w": 0.5, "l": 11.0},
-    "ccasc": {"w": 18.2, "l": 18.2},
-    "cnbias": {"w": 18.2, "l": 18.2},
-    "mirror_fingers": 6,
-    "nbias_units": 2,
+# Device sizes are read from the netlists, so that a size lives in one place; each role
+# drawn here names its device. LVS compares the drawing with the same netlists.
+PREAMP_NETLIST = "netlist/kunslicer_preamp.spice"
+PREAMP_DEVICES = {
+    "pair": "xmin_p", "cascode": "xmcas_p", "ref": "xmref", "tail": "xmtail",
+    "split": "xmsplit", "replica": "xmrep", "pmirror": "xmpdiode", "pout": "xmpout",
+    "bleed": "xmbleed_p", "nbias": "xmnbias", "rload": "xrload_p", "rfeed": "xrfeed",
+    "rshift": "xrshift", "ccasc": "xccasc", "cnbias": "xcnbias",
+}
+# the mirror units are drawn as rows of 6 fingers, and the DAC bias as 2 units
+PREAMP_DRAWING = {"mirror_fingers": 6, "nbias_units": 2}
+
+LATCH_NETLIST = "netlist/kunslicer_latch.spice"
+LATCH_DEVICES = {
+    "tail": "XMtail", "pair": "XM1", "cross_n": "XM3", "cross_p": "XM5",
+    "precharge_out": "XM7", "precharge_node": "XM9", "equalise": "XM11",
 }
 
-# latch sizes (netlist/kunslicer_latch.spice)
-LATCH = {
-    "tail": {"w": 12.0, "l": 0.13, "ng": 6},
-    "pair": {"w": 6.0, "l": 0.13, "ng": 4},
-    "cross_n": {"w": 3.0, "l": 0.18, "ng": 2},
-    "cross_p": {"w": 0.8, "l": 0.13, "ng": 2},
-    "precharge_out": {"w": 1.0, "l": 0.13, "ng": 1},
-    "precharge_node": {"w": 0.6, "l": 0.13, "ng": 1},
-    "equalise": {"w": 1.2, "l": 0.13, "ng": 1},
-}
+
+def netlist_sizes(path, devices):
+    """w and l in um, and ng where given, of each role's device in a netlist."""
+    params = {}
+    for line in open(path):
+        fields = line.split("$")[0].split()
+        if fields:
+            params[fields[0]] = dict(f.split("=", 1) for f in fields if "=" in f)
+    sizes = {}
+    for role, name in devices.items():
+        if name not in params:
+            raise ValueError("%s: no device %s" % (path, name))
+        found = params[name]
+        size = {key: float(found[key].rstrip("u")) for key in ("w", "l")}
+        if "ng" in found:
+            size["ng"] = int(found["ng"])
+        sizes[role] = size
+    return sizes
+
 
 OUT = "build/layout"
 
@@ -261,17 +267,8 @@ def tap_strip(block, y, left, right, ring_x):
 
 
 def guard_ring(block, left, bottom, right, top, net):
-    width = 0.8
-    pieces = [
-        (left, bottom, right, bottom + width),
-        (left, top - width, right, top),
-        (left, bottom + width + 0.4, left + width, top - width - 0.4),
-        (right - width, bottom + width + 0.4, right, top - width - 0.4),
-    ]
-    for x1, y1, x2, y2 in pieces:
-        block.pcell("ptap1", {"w": um(x2 - x1), "l": um(y2 - y1)}, x1, y1)
-    for x1, x2 in ((left, left + width), (right - width, right)):
-        block.box(METAL1, x1 + 0.1, bottom + 0.1, x2 - 0.1, top - 0.1)
+    """The ring, with its top and bottom sides taken to the net's spine."""
+    width = ring(block, left, bottom, right, top)
     spine = block.spine_x(net)
     for y in (bottom + width / 2, top - width / 2):
         block.via("Metal1", "Metal3", spine, y)
@@ -431,7 +428,7 @@ def tied_dummy(block, row, size):
 
 
 def preamp(layout):
-    size = PREAMP
+    size = dict(netlist_sizes(PREAMP_NETLIST, PREAMP_DEVICES), **PREAMP_DRAWING)
     block = Block(layout, "kunslicer_preamp",
                   ["inp", "inn", "outp", "outn", "ibias", "nbias", "vdd", "vss"])
     # Spines from the block outward. drain_n, drain_p, outp and outn stay inside the
@@ -757,10 +754,11 @@ def ring(block, left, bottom, right, top):
         block.pcell("ptap1", {"w": um(x2 - x1), "l": um(y2 - y1)}, x1, y1)
     for x1, x2 in ((left, left + width), (right - width, right)):
         block.box(METAL1, x1 + 0.1, bottom + 0.1, x2 - 0.1, top - 0.1)
+    return width
 
 
 def latch(layout):
-    size = LATCH
+    size = netlist_sizes(LATCH_NETLIST, LATCH_DEVICES)
     block = Block(layout, "kunslicer_latch", [])
 
     # rows from the bottom, the centre line at x = 0

@@ -7,8 +7,8 @@ XMtail tail clk vss vss sg13_lv_nmos w=12u l=0.13u ng=6 $ 2 um fingers, keeps th
 * input pair
 * A wider pair pulls the outputs down sooner and regeneration starts earlier,
 * but kickback grows with it (8 um gave 3.4 mV at fast_cold).
-XM1 dp inp tail vss sg13_lv_nmos w=6u l=0.13u ng=4 $ 1.5 um fingers, kickback 2 mV at fast_cold
-XM2 dn inn tail vss sg13_lv_nmos w=6u l=0.13u ng=4 $ 1.5 um fingers, kickback 2 mV at fast_cold
+XM1 dp inp tail vss sg13_lv_nmos w=6u l=0.13u ng=4 $ 1.5 um fingers, kickback 1.35 mV at fast_cold (schematic)
+XM2 dn inn tail vss sg13_lv_nmos w=6u l=0.13u ng=4 $ 1.5 um fingers, kickback 1.35 mV at fast_cold (schematic)
 
 * Cross-coupled NMOS longer than minimum on purpose. Near threshold, where they
 * regenerate at 1.08 V, the kit's reverse short-channel effect gives them more
