@@ -68,7 +68,10 @@ CPU time, and gave the same trip points within 5 uV and the same carry step with
 trip point that ends at the edge of its window gives no figure: a copy of the bench with the
 code-32 window narrowed to +-0.1 mV printed its message and no figure at typ
 (``signoff sim`` with ``--samples 0`` on a configuration that adds that copy as a bench).
-With both changes the CI run named in the README took 150.4 CPU-minutes in all.
+With both changes two CI runs of the same circuits and benches took 150.4 CPU-minutes (commit
+7d47124) and 166.5 (commit 584fdd3, the run named in the README), the second a little over the
+160 that we keep to. The trim bench at reltol 3e-4 saved nothing (typ and slow_cold, samples 1
+and 2: about 54 CPU-seconds a run at 3e-4 and at 1e-4), so it stays at 1e-4. Not fixed further.
 
 The decision did not follow the input at 2 GS/s
 -----------------------------------------------

@@ -39,14 +39,17 @@ Two sets of figures, each at the row's worst corner, and the typical corner of t
   named below. signoff labels these rows "on the schematic", since the SR latch, the DAC and the
   kit's cells stay SPICE; no figure here is fully extracted.
 
-The CI run: `.ci/run` on a clean clone of commit 7d47124 with ../shared beside it, CI=true and
-an empty HOME, on 2026-12-25. It exited 0 after 28 min 19 s of wall time on 8 cores, with 150.4
-CPU-minutes of user time (9024 s, from /usr/bin/time -v). In it, signoff/kunslicer.toml took
-1669 s and ended SIGNOFF OPEN, and signoff/kunslicer_latch.toml (83 s) and
+The CI run: `.ci/run` on a clean clone of commit 584fdd3 with ../shared beside it, CI=true and
+an empty HOME, on 2026-12-25. It exited 0 after 29 min 19 s of wall time on 8 cores, with 166.5
+CPU-minutes of user time (9992 s, from /usr/bin/time -v). In it, signoff/kunslicer.toml took
+1725 s and ended SIGNOFF OPEN, and signoff/kunslicer_latch.toml (84 s) and
 signoff/kunslicer_preamp.toml (23 s) each ended SIGNOFF PASS; make test passed 51 Python tests
-and 20 vote-window cases, and make rulecheck passed. The commits after 7d47124 change only
-documents and the reason text of one pending row. On a machine with 2 cores the wall time would
-be about the CPU time over 2, near 75 minutes; that was not run.
+and 20 vote-window cases, and make rulecheck passed. An earlier CI run of 7d47124, with the same
+circuits, layouts and benches, gave every figure of the table the same and took 150.4
+CPU-minutes (28 min 19 s), so the CPU time varies by about a tenth between runs on this machine.
+The commits after 584fdd3 change only documents and the reason text of the hysteresis row in
+signoff/pending. On a machine with 2 cores the wall time would be about the CPU time over 2,
+near 85 minutes; that was not run.
 
 Rows with mismatch give the range of the samples, or the sigma where the row takes a sigma.
 Both runs use the same benches and the same fixed mismatch seeds.
