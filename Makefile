@@ -17,7 +17,7 @@ CAL_TB_DIR := $(RTL_BUILD)/tb
 CAL_TB_BIN := $(CAL_TB_DIR)/Vkunslicer_cal_tb
 
 .PHONY: all cosim lint-rtl test-rtl clean-rtl test test-py system stimulus layout layout-png rulecheck doubled-loads \
-	headroom crossings
+	headroom crossings flow model-params cascode-note
 
 all: cosim layout
 
@@ -123,3 +123,27 @@ crossings: cosim layout
 		--out $(CROSSING_LOGS)/trim 2>&1 | tee $(CROSSING_LOGS)/trim.log
 	$(SIGNOFF) sim $(CROSSINGS) system --corner $(CROSSING_LIST) --samples 2 $(SIM_FLAGS) -j $(JOBS) \
 		--out $(CROSSING_LOGS)/system 2>&1 | tee $(CROSSING_LOGS)/system.log
+
+# Calibration logic through OpenROAD, timed at the slow and fast corners
+flow:
+	flow/run.sh
+
+# Model parameter sets for users, from the model bench at every corner.
+# Each file names the commit and the command that made it; commit them with that commit's
+# netlists and layout script.
+MODEL_CORNERS := typ slow_cold slow_hot fast_cold slow_hot_lowres
+MODEL_RUNS    := $(BUILD)/signoff/kunslicer.sim.model/spec/model
+
+model-params: cosim layout
+	$(SIGNOFF) sim $(CONFIG) model --corner $(subst $(space),$(comma),$(MODEL_CORNERS)) -j $(JOBS)
+	commit=$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- netlist layout bench model rtl || echo -dirty); \
+	for corner in $(MODEL_CORNERS); do \
+		source=$(MODEL_RUNS)/$$corner/kunslicer_$$corner.params; \
+		test -s $$source; \
+		sed "2s|.*|# made by bench/model/model_bench.py, \`make model-params\` on commit $$commit|" \
+			$$source > model/params/$$corner.params; \
+	done
+
+# Cascode against plain pairs on the schematic, the figures of the design note
+cascode-note:
+	bench/cascode/compare.sh
