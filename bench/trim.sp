@@ -29,32 +29,46 @@ vclk clk_src 0 pulse(0 {vdd} 0.2n 30p 30p 0.6n 2n)
 .control
 save xdut.latp_n xdut.latn_n
 
-* trip point of each code by bisection: codes 0, 31 and 63 over +-80 mV in 12 halvings; code 32
-* over +-10 mV around the code-31 trip point in 9 halvings, as it lies within a few steps of it.
-* Both end at 39 uV, under a tenth of the smallest step of any run so far.
+* trip point of each code by bisection, code 31 first: over +-40 mV in 11 halvings; code 32
+* over +-10 mV around it in 9 halvings, as it lies within a few steps; codes 0 and 63 from 12 to
+* 45 mV below and above it in 10 halvings, which holds every reach seen so far (22 to 33 mV).
+* All end at 32 to 39 uV, under a tenth of the smallest step of any run so far.
 * A trip point that ends at the edge of its window was not inside it: the bench then prints no
 * figure, and the row fails as not measured.
-* code 31 is measured again at the end, on the same points as the first time: the sample must
-* not change across the runs, so repeat_mv is 0
 set pass = 0
 set window_ok = 1
-foreach code 0 31 32 63 31
+foreach code 31 32 0 63
   let rest = $code
   foreach bit_index 0 1 2 3 4 5
     let bit = rest - 2 * floor(rest / 2)
     alter etrim$bit_index gain = $&bit
     let rest = floor(rest / 2)
   end
-  if $pass <> 2
-    set low = -0.08
-    set high = 0.08
-    let halvings = 12
-  else
-    let edge = $trip_2 / 1e3 - 0.01
+  if $pass = 0
+    set low = -0.04
+    set high = 0.04
+    let halvings = 11
+  end
+  if $pass = 1
+    let edge = $trip_1 / 1e3 - 0.01
     set low = "$&edge"
-    let edge = $trip_2 / 1e3 + 0.01
+    let edge = $trip_1 / 1e3 + 0.01
     set high = "$&edge"
     let halvings = 9
+  end
+  if $pass = 2
+    let edge = $trip_1 / 1e3 - 0.045
+    set low = "$&edge"
+    let edge = $trip_1 / 1e3 - 0.012
+    set high = "$&edge"
+    let halvings = 10
+  end
+  if $pass = 3
+    let edge = $trip_1 / 1e3 + 0.012
+    set low = "$&edge"
+    let edge = $trip_1 / 1e3 + 0.045
+    set high = "$&edge"
+    let halvings = 10
   end
   set window_low = "$low"
   set window_high = "$high"
@@ -77,17 +91,46 @@ foreach code 0 31 32 63 31
   if $low = $window_low | $high = $window_high
     set window_ok = 0
   end
+  if $pass = 0
+    set bracket_low = "$low"
+    set bracket_high = "$high"
+  end
   let trip = ($low + $high) / 2 * 1e3
   let pass = $pass + 1
   set pass = "$&pass"
   set trip_$pass = "$&trip"
 end
 
-let trip0 = $trip_1
-let trip31 = $trip_2
-let trip32 = $trip_3
+* The sample must keep its mismatch across the runs: code 31 again at both ends of its final
+* bracket must decide as it did the first time (low below, high above the trip point).
+foreach bit_index 0 1 2 3 4
+  alter etrim$bit_index gain = 1
+end
+alter etrim5 gain = 0
+set repeat_changes = 0
+foreach side 0 1
+  if $side = 0
+    alter vinput dc = $bracket_low
+  else
+    alter vinput dc = $bracket_high
+  end
+  tran 5p 0.8n
+  meas tran low_side find v(xdut.latp_n) at=0.75n
+  meas tran high_side find v(xdut.latn_n) at=0.75n
+  let above = high_side gt low_side
+  if $side = 0
+    let changes = $repeat_changes + above
+  else
+    let changes = $repeat_changes + 1 - above
+  end
+  set repeat_changes = "$&changes"
+  destroy all
+end
+
+let trip31 = $trip_1
+let trip32 = $trip_2
+let trip0 = $trip_3
 let trip63 = $trip_4
-let again31 = $trip_5
 let offset_mv = (trip31 + trip32) / 2
 let reach = vector(2)
 let reach[0] = trip63 - offset_mv
@@ -96,7 +139,6 @@ let range_mv = vecmin(reach)
 let offset_share = offset_mv / range_mv
 let step_mv = (trip63 - trip0) / 63
 let carry_step_mv = trip32 - trip31
-let repeat_mv = abs(again31 - trip31)
 if $window_ok = 1
   echo "trip0_mv = $&trip0"
   echo "trip63_mv = $&trip63"
@@ -105,7 +147,7 @@ if $window_ok = 1
   echo "offset_share = $&offset_share"
   echo "step_mv = $&step_mv"
   echo "carry_step_mv = $&carry_step_mv"
-  echo "repeat_mv = $&repeat_mv"
+  echo "repeat_changes = $repeat_changes"
 else
   echo "trim: a trip point ended at the edge of its window, so no figure is printed"
 end
