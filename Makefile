@@ -17,7 +17,7 @@ CAL_TB_DIR := $(RTL_BUILD)/tb
 CAL_TB_BIN := $(CAL_TB_DIR)/Vkunslicer_cal_tb
 
 .PHONY: all cosim lint-rtl test-rtl clean-rtl test test-py system stimulus layout layout-png rulecheck doubled-loads \
-	headroom crossings flow model-params cascode-note
+	headroom crossings flow model-params cascode-note model-records
 
 all: cosim layout
 
@@ -137,7 +137,7 @@ MODEL_RUNS    := $(BUILD)/signoff/kunslicer.sim.model/spec/model
 model-params: cosim layout
 	$(SIGNOFF) sim $(CONFIG) model --corner $(subst $(space),$(comma),$(MODEL_CORNERS)) -j $(JOBS)
 	commit=$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- netlist layout bench model rtl || echo -dirty); \
-	for corner in $(MODEL_CORNERS); do \
+	set -e; for corner in $(MODEL_CORNERS); do \
 		source=$(MODEL_RUNS)/$$corner/kunslicer_$$corner.params; \
 		test -s $$source; \
 		sed "2s|.*|# made by bench/model/model_bench.py, \`make model-params\` on commit $$commit|" \
@@ -147,3 +147,21 @@ model-params: cosim layout
 # Cascode against plain pairs on the schematic, the figures of the design note
 cascode-note:
 	bench/cascode/compare.sh
+
+# Long records on the model, at every corner's committed parameter set (doc/model_records.rst)
+# The offsets are drawn with the largest untrimmed offset sigma of the trim bench so far.
+RECORD_COUNT     := 1000
+RECORD_SIGMA_MV  := 4.3
+RECORDS          := $(BUILD)/records
+
+model-records:
+	mkdir -p $(RECORDS)
+	iverilog -g2012 -o $(RECORDS)/records.vvp model/kunslicer_model.sv rtl/kunslicer_cal.sv bench/model/records_tb.sv
+	set -e; for corner in $(MODEL_CORNERS); do \
+		vvp -n $(RECORDS)/records.vvp +kunslicer_params=model/params/$$corner.params +record=transfer \
+			| grep -v 'finish called' > $(RECORDS)/$$corner.transfer.csv; \
+		vvp -n $(RECORDS)/records.vvp +kunslicer_params=model/params/$$corner.params +record=calibration \
+			+count=$(RECORD_COUNT) +sigma_mv=$(RECORD_SIGMA_MV) +kunslicer_seed=1 +draw_seed=7 \
+			| grep -v 'finish called' > $(RECORDS)/$$corner.calibration.csv; \
+		echo "$$corner: $$(tail -n 1 $(RECORDS)/$$corner.calibration.csv)"; \
+	done
