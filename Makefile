@@ -17,7 +17,7 @@ CAL_TB_DIR := $(RTL_BUILD)/tb
 CAL_TB_BIN := $(CAL_TB_DIR)/Vkunslicer_cal_tb
 
 .PHONY: all cosim lint-rtl test-rtl clean-rtl test test-py system stimulus layout layout-png rulecheck doubled-loads \
-	headroom crossings flow model-params cascode-note model-records
+	headroom crossings flow model-params cascode-note model-records plots
 
 all: cosim layout
 
@@ -165,3 +165,15 @@ model-records:
 			| grep -v 'finish called' > $(RECORDS)/$$corner.calibration.csv; \
 		echo "$$corner: $$(tail -n 1 $(RECORDS)/$$corner.calibration.csv)"; \
 	done
+
+# The datasheet's plots, from the last make model-params and make model-records
+PLOT_PYTHON := $(BUILD)/plots-venv/bin/python
+
+$(PLOT_PYTHON):
+	python3 -m venv $(BUILD)/plots-venv
+	$(BUILD)/plots-venv/bin/pip install --quiet --disable-pip-version-check matplotlib
+
+plots: $(PLOT_PYTHON)
+	test -d $(MODEL_RUNS) || { echo "plots: run make model-params first" >&2; exit 1; }
+	test -d $(RECORDS) || { echo "plots: run make model-records first" >&2; exit 1; }
+	$(PLOT_PYTHON) doc/plots.py $(MODEL_RUNS) $(RECORDS)
