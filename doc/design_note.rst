@@ -209,7 +209,7 @@ current, 0.024 mW at typ, and the third device in the stack, whose headroom is r
 How the figures were made
 -------------------------
 
-The figures come from ``make cascode-note`` on commit COMMIT_PENDING, which runs
+The figures come from ``make cascode-note`` on commit 4ddaaac, which runs
 bench/cascode/compare.sh. The script copies netlist/, bench/ and signoff/ twice into
 build/cascode/ and puts the plain preamplifier (bench/cascode/kunslicer_preamp_plain.spice) in
 place of the real one in both copies, with the tail cut in the second. It then runs

@@ -100,9 +100,11 @@ short run or by the measurement's tests before anything was changed.
        gave the same value three times (0.108, -11.771 and -5.202 mV): ngspice draws the
        mismatch once a run, from signoff's seed. The trim bench changes the input and the code
        with ``alter`` on their sources and never resets.
-     - The trim bench measures code 31 a second time at the end and prints repeat_mv, the
+     - The trim bench measured code 31 a second time at the end and printed repeat_mv, the
        difference between the two trip points of one sample: 0 in all 48 trim runs of the CI
-       run named in the README.
+       run of the first landing. Since the benches were shortened it decides code 31 again at
+       both ends of its final bracket and prints repeat_changes, the decisions that differ
+       from the first time (0 expected).
    * - R2.2
      - Residual offset read as the midpoint of the rising and falling staircase trip points
        passes a slicer that trips at +2 mV after a 0 and at -2 mV after a 1, while a +1.8 mV

@@ -650,3 +650,40 @@ The latch's own input wiring costs another 0.06 GHz. The top netlist still adds 
 compact latch merged, ``signoff sim signoff/kunslicer.toml bandwidth`` gives 1.13 GHz at
 slow_cold (commit 0d9fc83). The delay row is still met there with 388.5 ps, and the budget stays
 on the pending list.
+
+The model's lost-decision rule misread the latch
+------------------------------------------------
+
+Seen in ``signoff sim`` of the model bench at slow_cold on the first cut: the model dropped a
+decision whenever its delay passed the clock's high time, but at 2 mV the transistors move q
+532 ps after the edge while the clock falls at 500 ps. The SR latch finishes a decision that the
+latch made before the clock fell. A second cut took the decision time from the latch outputs
+lying half a supply apart, and failed at slow_cold too: the outputs never get that far apart
+before precharge, and the SR latch's input inverters, whose threshold is high, switch first.
+
+Fix: the model bench reads the time at which the SR latch's input inverters take the decision
+(s or r through half the supply) and fits sr_ps, the SR latch's share of the delay (47 ps at
+typ, 83 ps at slow_cold). The model loses a decision only when delay less sr_ps passes the
+clock's high time.
+
+A reset that the logic never saw
+--------------------------------
+
+Seen in the first ``make model-records``: one seed a corner ended with an unknown code and a
+residual of 13.7 mV. The record held rst_n low from time zero and only released it, so
+kunslicer_cal, whose reset acts on the falling edge, never left its unknown power-up state in
+simulation. Fix: the record pulses rst_n low before each seed. The logic itself resets from an
+unknown state once rst_n falls or a clock edge comes while it is low (cal_reset covers both).
+
+Trim bench too long for the CI budget with the model and the flow
+-------------------------------------------------------------------
+
+Adding the model bench (5 corners and a fault, about 50 CPU-seconds each) and the flow (about
+50 CPU-seconds) would have taken CI past 160 CPU-minutes again. The trim bench now measures code
+31 first over +-40 mV in 11 halvings, code 32 around it, and codes 0 and 63 in windows of 12 to
+45 mV below and above it in 10 halvings. Its repeat check decides code 31 again only at the two
+ends of its final bracket. That is 42 transients a sample in place of 57, 37 CPU-seconds a run
+in place of 54 (``signoff sim signoff/kunslicer.toml trim --corner typ --samples 2``, range
+29.77 and 29.21 mV for samples 1 and 2, against 29.76 and 29.21 mV in the CI run of 584fdd3).
+A first try of the repeat check wrote ``let above = high_side > low_side``, which ngspice's
+control language reads as a redirection into a file named low_side; it now uses ``gt``.

@@ -15,11 +15,12 @@ the feed, the more casc follows the supply. With the first sizes (shift 46 um, f
 moved 14 mV for 100 mV of vcm at typ. With the present 11 um shift and 0.55 um replica, casc
 sits 99 mV (slow_hot) to 210 mV (ss_cold_high) below vdd.
 
-Two PMOS current sources (xmbleed_p, xmbleed_n) feed about 12 uA each from vdd into the cascode
+Two PMOS current sources (xmbleed_p, xmbleed_n) feed about 14 to 17 uA each from vdd into the cascode
 sources (drain_n, drain_p). They are mirrored from the PMOS diode xmpdiode that also makes
 nbias, at 2.95 times its current. The pair still carries the whole tail current, but the
-cascodes and the loads carry 12 uA less. With the smaller tail this puts the outputs higher
-(0.920 V at slow_cold against 0.843 V before), and the cascode has room to spare for the pair.
+cascodes and the loads carry that much less (16.8 uA at typ and 13.8 uA at slow_cold in a
+one-off operating-point run of the schematic; the first estimate was 12 uA). With the smaller
+tail this puts the outputs higher (0.920 V at slow_cold against 0.843 V before), and the cascode has room to spare for the pair.
 The signal current of the pair still goes into the cascode, whose input resistance is far
 below that of the PMOS, so the gain stays gm RL. The PMOS drains sit 0.5 V or more below vdd, so the bleed devices keep
 306 mV or more above VDSAT everywhere.
@@ -79,7 +80,7 @@ New devices are xmbleed_p and xmbleed_n. The third column gives the size in atte
    * - xmbleed_p, xmbleed_n
      - 5.9 um / 0.5 um / 2 (PMOS)
      - new
-     - 2.95 times the diode, about 12 uA into each cascode source
+     - 2.95 times the diode, about 14 to 17 uA into each cascode source
    * - xmnbias
      - 7 um / 6 um / 14
      - unchanged
@@ -149,10 +150,6 @@ bench/crossings.toml, which includes the project's configuration and adds these 
      - 27
      - typical
      - 0.75
-
-Every MOS of the preamplifier and every current source of the DAC must have VDS at least
-50 mV above VDSAT at codes 0, 31 and 63, with both inputs at vcm and the clock low. The DAC
-switches and inverters run in triode by design. They are printed and marked, but not held.
 
 Every MOS of the preamplifier (the bleed devices included) and every current source of the DAC
 must have VDS at least 50 mV above VDSAT at codes 0, 31 and 63, with both inputs at vcm and the

@@ -34,7 +34,7 @@ xmnbias nbias nbias vss vss sg13_lv_nmos w=7u l=6u ng=14   $ 14 DAC units
 xcnbias nbias vss cap_cmim w=18.2u l=18.2u   $ 0.5 pF
 
 * current bleed into the cascode sources
-* About 12 uA a side from vdd, so the loads carry less and the outputs sit higher.
+* About 14 to 17 uA a side from vdd, so the loads carry less and the outputs sit higher.
 * They feed the cascode sources rather than the outputs, because a PMOS at the
 * outputs has less than 250 mV of VDS at codes 0 and 63.
 xmbleed_p drain_n pmirror vdd vdd sg13_lv_pmos w=5.9u l=0.5u ng=2   $ 2.95 times the diode
