@@ -687,3 +687,47 @@ in place of 54 (``signoff sim signoff/kunslicer.toml trim --corner typ --samples
 29.77 and 29.21 mV for samples 1 and 2, against 29.76 and 29.21 mV in the CI run of 584fdd3).
 A first try of the repeat check wrote ``let above = high_side > low_side``, which ngspice's
 control language reads as a redirection into a file named low_side; it now uses ``gt``.
+
+Preamplifier bandwidth below the plan's budget
+----------------------------------------------
+
+The plan budgets at least 1.5 GHz of -3 dB bandwidth at slow_cold for the preamplifier with the
+latch and the DAC as its load. The bandwidth bench gives 1.38 GHz on the schematic and 1.13 GHz
+with the preamplifier and latch extracted (commit 0d9fc83), since the latch's input pair was
+widened to make the delay row at the slow corners. The output pole is the load resistor against
+the cascode drain, the DAC switches, the latch pair's gates and the wiring, so three attempts cut
+the resistor or the capacitance, each in a copy of the netlists, on the schematic at slow_cold
+(``signoff sim signoff/kunslicer.toml bandwidth delay --schematic --corner slow_cold`` in
+copies of commit 5091eda):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Bandwidth (GHz)
+     - Gain
+     - Delay, 5 mV (ps)
+   * - as drawn (cascodes 8 um, loads 7.2 um long)
+     - 1.38
+     - 2.82
+     - 358.0
+   * - 1: cascodes 5 um wide, less drain capacitance
+     - 1.49
+     - 2.77
+     - 362.3
+   * - 2: loads 6 um long, 17% less resistance
+     - 1.56
+     - 2.37
+     - 375.4
+   * - 3: both
+     - 1.67
+     - 2.33
+     - 379.7
+
+Each attempt widened the bandwidth and slowed the decision, because the latch samples an input
+that has settled for half a cycle, and the gain, not the bandwidth, sets the voltage that it
+starts regenerating from. Extraction took 18% off the bandwidth of the drawn preamplifier, so
+even the third attempt would come to about 1.37 GHz extracted, at 22 ps more delay and 17% less
+gain (which also raises the latch's share of the input offset). The budget served the delay row,
+which is met at every corner, so none of the attempts was taken. It stays on the pending list
+as missed, with 1.13 GHz extracted as its figure.
