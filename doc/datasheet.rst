@@ -135,10 +135,11 @@ Three kinds of figure are given, each marked:
   --schematic -j 8`` on commit a539242 (the trim figures from the earlier trim bench).
 - **E**, core extracted: the preamplifier and latch extracted from their layouts (capacitance),
   the SR latch and the DAC from their netlists, from ``signoff run signoff/kunslicer.toml`` in the
-  CI run of 584fdd3. No figure here is fully extracted.
+  CI run of commit 3c80db3 that the README names. No figure here is fully extracted.
 - **M**, model: the real-number model at the parameter sets of ``make model-params`` on
-  commit 66e915f, which the model bench fitted to the same core-extracted runs, and the records
-  of ``make model-records`` (doc/model_records.rst).
+  commit 66e915f, which the model bench fitted to the same core-extracted runs (its bench in the
+  CI run of 3c80db3 gave the same figures), and the records of ``make model-records``
+  (doc/model_records.rst).
 
 Mismatch rows give the range or sigma of their fixed-seed samples (6 for the system bench, 12
 for the trim bench). Worst is the worst corner, named.
@@ -165,7 +166,7 @@ for the trim bench). Worst is the worst corner, named.
    * - Trim range, smaller one-sided reach (trim_range)
      - at least 15 mV
      - 21.83 mV, slow_cold
-     - 27.67 to 32.18 / 21.81 mV, slow_cold
+     - 27.68 to 32.18 / 21.80 mV, slow_cold
      - 25.85 mV, slow_cold, no mismatch
    * - Untrimmed offset sigma over reach (trim_sigmas)
      - at most 0.25
@@ -255,7 +256,7 @@ Calibration logic
      - 0
      - 0
 
-From ``flow/run.sh`` on commit 56649ad (the stock OpenROAD flow with sg13g2_stdcell, then
+From the CI run of 3c80db3: flow/run.sh (the stock OpenROAD flow with sg13g2_stdcell, then
 OpenSTA at the slow and fast Liberty corners) and the benches tb/cal_bench.sh and
 tb/cal_reset.sh, the figures as signoff prints them.
 

@@ -25,81 +25,77 @@ while the driver is squelched.
 
 The preamplifier and the latch are drawn (layout/kunslicer_layout.py, doc/layout.rst); the SR
 latch and the DAC are not, and the top netlist keeps estimated wire loads for the wiring between
-the blocks.
+the blocks. A real-number SystemVerilog model (model/kunslicer_model.sv) with parameter sets
+fitted to the core at each corner serves link simulations and the logic's own bench.
+
+The datasheet is [doc/datasheet.rst](doc/datasheet.rst); the reason for the cascode, in numbers,
+is in the design note, [doc/design_note.rst](doc/design_note.rst).
 
 ## Results
 
-Two sets of figures, each at the row's worst corner, and the typical corner of the second:
+Three kinds of figure, each at the row's worst corner:
 
 - **Schematic**: every block from its netlist with the estimated wire loads, from
   `signoff sim signoff/kunslicer.toml system trim delay delay2g kickback cin noise bandwidth
-  --schematic -j 8` on commit a539242 (not a sign-off run).
+  --schematic -j 8` on commit a539242 (not a sign-off run; the trim figures come from the trim
+  bench of that commit, which searched the same codes in wider windows).
 - **Core extracted**: the preamplifier and the latch extracted from their layouts (capacitance),
   the SR latch and the DAC schematic, from `signoff run signoff/kunslicer.toml` in the CI run
   named below. signoff labels these rows "on the schematic", since the SR latch, the DAC and the
   kit's cells stay SPICE; no figure here is fully extracted.
+- **Model**: the real-number model at the parameter sets that the model bench fitted to the
+  core-extracted runs, in the same CI run, and the records of `make model-records`
+  (doc/model_records.rst).
 
-The CI run: `.ci/run` on a clean clone of commit 584fdd3 with ../shared beside it, CI=true and
-an empty HOME, on 2026-12-25. It exited 0 after 29 min 19 s of wall time on 8 cores, with 166.5
-CPU-minutes of user time (9992 s, from /usr/bin/time -v). In it, signoff/kunslicer.toml took
-1725 s and ended SIGNOFF OPEN, and signoff/kunslicer_latch.toml (84 s) and
-signoff/kunslicer_preamp.toml (23 s) each ended SIGNOFF PASS; make test passed 51 Python tests
-and 20 vote-window cases, and make rulecheck passed. An earlier CI run of 7d47124, with the same
-circuits, layouts and benches, gave every figure of the table the same and took 150.4
-CPU-minutes (28 min 19 s), so the CPU time varies by about a tenth between runs on this machine.
-The commits after 584fdd3 change only documents and the reason text of the hysteresis row in
-signoff/pending. On a machine with 2 cores the wall time would be about the CPU time over 2,
-near 85 minutes; that was not run.
+The CI run: `.ci/run` on a clean clone of commit 3c80db3 with ../shared beside it, CI=true and
+an empty HOME, on 2026-12-25. It exited 0 after 28 min 7 s of wall time on 8 cores, with 154.8
+CPU-minutes of user time (9290 s, from /usr/bin/time -v). In it, signoff/kunslicer.toml took
+1655 s and ended SIGNOFF OPEN (the hysteresis row alone fails, and it is pending), with its
+three planted faults caught; signoff/kunslicer_latch.toml (86 s) and
+signoff/kunslicer_preamp.toml (22 s) each ended SIGNOFF PASS; make test passed 75 Python tests
+and 20 vote-window cases, and make rulecheck passed. The commits after 3c80db3 change only
+documents and the reason text of the hysteresis row in signoff/pending. On a machine with 2
+cores the wall time would be about the CPU time over 2, near 80 minutes; that was not run.
 
 Rows with mismatch give the range of the samples, or the sigma where the row takes a sigma.
-Both runs use the same benches and the same fixed mismatch seeds.
 
-| Row | Figure | Limit | Schematic, worst corner | Core extracted, typical | Core extracted, worst corner |
-|---|---|---|---|---|---|
-| function_typ, function | PRBS-7 bit errors after calibration, 6 samples | 0 | 0 at every corner | 0 | 0 at every corner |
-| residual_offset | residual offset after trim, larger of the two trip points, 6 samples | +-1.5 mV | -0.85 mV, slow_cold | -0.25 to 0.55 mV | 1.25 mV, slow_cold |
-| trip_after_zero (own) | trip point after a 0, 6 samples | +-1.5 mV | -0.55 mV, typ | -0.25 to 0.55 mV | 1.25 mV, slow_cold |
-| trip_after_one (own) | trip point after a 1, 6 samples | +-1.5 mV | -0.85 mV, slow_cold | -0.15 to 0.55 mV | -0.65 mV, slow_cold |
-| hysteresis (own) | trip after a 0 minus trip after a 1, 6 samples | +-0.5 mV | 0.9 mV, slow_cold (0.7 to 0.9 mV there): **missed**, pending | -0.1 to 0 mV | 1.6 mV, slow_cold (0.9 to 1.6 mV there): **missed**, pending |
-| trim_range | smaller one-sided reach, 12 samples | at least 15 mV | 21.83 mV, slow_cold | 27.67 to 32.18 mV | 21.81 mV, slow_cold |
-| trim_sigmas | sigma of offset over reach, 12 samples | at most 0.25 | 0.156, slow_cold | 0.127 | 0.139, slow_hot_lowres |
-| offset_sigma | untrimmed offset sigma, 12 samples (reported) | none | 4.63 mV, slow_hot_lowres | 3.83 mV | 4.27 mV, slow_hot_lowres |
-| delay | clock edge to q, worse edge, 5 mV, 1 GS/s | 450 ps | 358.0 ps, slow_cold | 197.2 ps | 388.5 ps, slow_cold (13.7% under the limit) |
-| delay_2g (stretch) | the same at 2 GS/s | 250 ps | 187.6 ps, typical only | 201.7 ps | typical only |
-| kickback | peak at the input pins | 3 mV | 1.35 mV, fast_cold | 1.09 mV | 1.56 mV, fast_cold |
-| cin | input capacitance per side, 1 GHz | 40 fF | 32.45 fF, fast_cold | 34.01 fF | 35.19 fF, fast_cold |
-| power | at 1 GS/s | 1.5 mW | 0.464 mW, typical only | 0.473 mW | typical only |
-| noise (stretch) | input noise, estimate from .noise of the preamplifier | 0.8 mV rms | 0.701 mV rms, slow_hot_lowres | 0.498 mV rms | 0.621 mV rms, slow_hot_lowres |
-| model_delay | model against transistor delay | 15% | not measured: no model yet | | pending |
-| flow_setup, flow_hold, flow_route | the logic's flow | | not measured: no flow yet | | pending |
-| logic_bench, logic_reset | the logic's bench on the model, reset test | | not measured: not built | | pending |
+| Row | Limit | Schematic, worst | Core extracted, typ / worst | Model |
+|---|---|---|---|---|
+| function_typ, function: PRBS-7 errors after calibration, 6 samples | 0 | 0 | 0 / 0 | |
+| residual_offset, 6 samples | +-1.5 mV | -0.85 mV, slow_cold | -0.25 to 0.55 / 1.25 mV, slow_cold | 0.33 mV worst of one calibration a corner; -1.35 to 1.46 mV over 1000 seeds a corner with noise |
+| trip_after_zero, trip_after_one (own), 6 samples | +-1.5 mV | -0.85 mV, slow_cold | -0.25 to 0.55 / 1.25 mV, slow_cold | |
+| hysteresis (own), 6 samples | +-0.5 mV | 0.9 mV, slow_cold: **missed** | -0.1 to 0 / 1.6 mV, slow_cold: **missed**, pending | |
+| trim_range, 12 samples | at least 15 mV | 21.83 mV, slow_cold | 27.68 to 32.18 / 21.80 mV, slow_cold | 25.85 mV, slow_cold, no mismatch |
+| trim_sigmas, 12 samples | at most 0.25 | 0.156, slow_cold | 0.127 / 0.139, slow_hot_lowres | |
+| offset_sigma (reported), 12 samples | | 4.63 mV, slow_hot_lowres | 3.83 / 4.27 mV, slow_hot_lowres | |
+| delay, 5 mV, 1 GS/s | 450 ps | 358.0 ps, slow_cold | 197.2 / 388.5 ps, slow_cold | 197.3 / 418.9 ps, slow_cold (model_own_delay) |
+| model_delay, model against transistors | 15% | | | 0.02% typ, 6.9% slow_cold |
+| kickback | 3 mV | 1.35 mV, fast_cold | 1.09 / 1.56 mV, fast_cold | |
+| cin, 1 GHz | 40 fF | 32.45 fF, fast_cold | 34.01 / 35.19 fF, fast_cold | |
+| power, typ | 1.5 mW | 0.464 mW | 0.473 mW | |
+| delay_2g (stretch), typ | 250 ps | 187.6 ps | 201.7 ps | |
+| noise (stretch), estimate from .noise | 0.8 mV rms | 0.701 mV, slow_hot_lowres | 0.498 / 0.621 mV, slow_hot_lowres | the same estimate, as its noise sigma |
 
-Not rows: the bandwidth bench (differential -3 dB bandwidth of the preamplifier at code 31, with
-the latch and DAC load) gives 1.38 GHz at slow_cold in the schematic run above, and 1.13 GHz with
-the core extracted (`signoff sim signoff/kunslicer.toml bandwidth --corner slow_cold` on commit
-0d9fc83, whose netlists and layout script are those of this commit). The plan budgets 1.5 GHz;
-that budget is on the pending list.
+The calibration logic, in the same CI run: its self-checking bench around the model
+(logic_bench) found 0 failures in 260 cases; the reset test in Icarus (logic_reset) found 0
+unknown output bits, and 0 wrong values or late done (logic_reset_sequence, own); the stock
+OpenROAD flow at 250 MHz left 0.563 ns of setup slack at the slow corner (with the kit's maximum
+extraction rules) and 0.103 ns of hold slack at the fast corner, both with a 5% derate, and 0
+routing violations.
 
-repeat_mv, the change of the code-31 trip point measured again in the same sample, was 0 in all
-60 trim runs of both columns.
-
-A sample's mismatch draw is not the same in the two columns (sample 1 at typ takes trim code 28
-on the schematic and 34 extracted), so compare ranges and worst figures, not single samples. The
-hysteresis at slow_cold is the open item of doc/failures.rst ("Hysteresis came from the SR
-latch, in two ways" and the attempts after it): within about 0.5 mV of the trip point the latch
-has not decided when the clock falls at -20 C and 1.08 V.
-
-The drawn blocks' own configurations, from the same CI run, with their one row each at the five
-corners: delay with the latch extracted and the other blocks schematic, 198.9 ps at typ and at
-most 392.7 ps (slow_cold); cin with the preamplifier extracted and the other blocks schematic,
-34.03 fF at typ and at most 35.22 fF (fast_cold). Both cells are DRC clean and LVS matched.
+repeat_changes, the trim bench's check that a sample keeps its mismatch across its runs, was 0
+in all 60 trim runs of the CI run. The drawn blocks' own configurations, with one row each at the
+five corners: delay with the latch extracted, at most 392.7 ps (slow_cold); cin with the
+preamplifier extracted, at most 35.22 fF (fast_cold). Both cells are DRC clean and LVS matched.
 
 ## Status
 
 The verdict of `signoff run signoff/kunslicer.toml` is SIGNOFF OPEN: every check that fails is
-on the pending list, `signoff/pending`, which CI prints. The drawn blocks' configurations,
-signoff/kunslicer_latch.toml and signoff/kunslicer_preamp.toml, end SIGNOFF PASS, with DRC, LVS
-and extraction passing and their planted layout fault caught.
+on the pending list, `signoff/pending`, which CI prints. The drawn blocks' configurations end
+SIGNOFF PASS. Four planted faults are caught: a slow SR latch pull-up (delay), a narrow latch
+regeneration pair drawn through the layout script (the model's own delay), one discarded
+decision instead of two in the logic (logic_bench), and a miswired latch finger (LVS, in the
+latch's configuration).
 
 Open, and listed in signoff/pending:
 
@@ -107,10 +103,8 @@ Open, and listed in signoff/pending:
   +-0.5 mV), after seven recorded attempts (doc/failures.rst); the residual offset rows hold
   there with 1.25 mV at worst;
 - the preamplifier's bandwidth budget of the plan (1.13 GHz at slow_cold with the core
-  extracted, against 1.5 GHz); no row holds it, and the delay row is met;
-- not built yet: the real-number model and its bench, the logic's self-checking bench around the
-  model and its reset test, the OpenROAD flow of the logic, the planted faults of the model and
-  the logic, the datasheet and the design note.
+  extracted, against 1.5 GHz); no row holds it, three recorded attempts each slowed the decision,
+  and the delay row is met.
 
 Only SIGNOFF PASS is signed off; kunslicer.toml ends SIGNOFF OPEN, so the slicer as a whole is
 not signed off.
@@ -119,12 +113,13 @@ not signed off.
 
 The project needs, on PATH: `signoff` (the sign-off command, a tool that the project needs and
 does not contain; only its last line SIGNOFF PASS is a sign-off), ngspice 45 with vlnggen,
-Verilator, KLayout with its Python module, Magic and Netgen (used by signoff for extraction and
-LVS), make, git, patch and Python 3 with venv; and the IHP SG13G2 kit under
+Verilator, Icarus Verilog (iverilog, vvp), OpenROAD and Yosys with OpenROAD-flow-scripts in
+`$FLOW_HOME`, KLayout with its Python module, Magic and Netgen (used by signoff for extraction
+and LVS), make, git, patch and Python 3 with venv; and the IHP SG13G2 kit under
 `$PDK_ROOT/ihp-sg13g2`. On a fresh machine:
 
     make system     # the main job: builds the logic and the layout, then the system bench at typ, 6 samples
-    make test       # tests of the measurement scripts, the stimulus, the rule check and the logic
+    make test       # tests of the measurement scripts, the model, the stimulus, the rule check and the logic
 
 `.ci/run` installs what it uses, runs `make all`, `make test` and `make rulecheck`, then
 `signoff run` on every configuration in `signoff/`: kunslicer.toml with all but two cores,
@@ -138,8 +133,12 @@ While designing, one bench at one corner:
 Other targets: `make layout` (build/layout/*.gds, never committed), `make layout-png` (the
 pictures in doc/), `make rulecheck` (the kit's LU.b and wide-metal spacing rules, measured by
 layout/rulecheck.py), `make headroom` (VDS against VDSAT at every corner and crossing),
-`make crossings` (the short benches at the crossings of bench/crossings.toml) and
-`make doubled-loads` (the delay with every wire load doubled).
+`make crossings` (the short benches at the crossings of bench/crossings.toml),
+`make doubled-loads` (the delay with every wire load doubled), `make flow` (the logic through
+OpenROAD), `make model-params` (the model bench at the five corners, and the parameter sets in
+model/params/), `make model-records` (trim transfer and 1000 seeded calibrations a corner on the
+model), `make plots` (the datasheet's plots, with matplotlib in its own venv) and
+`make cascode-note` (the design note's comparison with plain pairs).
 
 ## Files
 
@@ -148,8 +147,10 @@ layout/rulecheck.py), `make headroom` (VDS against VDSAT at every corner and cro
 | netlist/ | one hand-written SPICE subcircuit a block: kunslicer_preamp, kunslicer_latch, kunslicer_sr, kunslicer_trimdac, and the top kunslicer with its estimated wire loads |
 | layout/ | kunslicer_layout.py, which draws the preamplifier and the latch from the kit's PCells; rulecheck.py, the project's check of LU.b and the wide-metal spacing rules |
 | rtl/ | kunslicer_cal.sv, the calibration logic, and its d_cosim wrapper |
-| tb/ | the vote-window test of the logic |
-| bench/ | ngspice decks, one a row or record; the stimulus generator with its output (stim/); measure.py, the measurement of the transient benches; headroom.py; crossings.toml, the crossings of the corners; doubled_loads.sh |
-| tests/ | tests of measure.py, the stimulus and rulecheck.py; own test inputs in tests/cases/; planted faults in tests/faults/ |
-| signoff/ | the copied limits, kunslicer.toml (cells, benches, own rows, a planted fault), kunslicer_preamp.toml and kunslicer_latch.toml (the drawn blocks, one row each, a planted layout fault), pending |
-| doc/ | design review (design_review.rst), design failures (failures.rst), latch and SR latch margins (margins.rst), preamplifier headroom and crossings (headroom.rst), layout (layout.rst) and its pictures |
+| model/ | kunslicer_model.sv, the real-number model; params/, its parameter sets, made by `make model-params` |
+| tb/ | the logic's self-checking bench around the model (cal_bench), its reset test (cal_reset) and the vote-window test |
+| flow/ | the ORFS configuration, SDC, track and routing settings, and run.sh, which runs the flow and times it |
+| bench/ | ngspice decks, one a row or record; the stimulus generator with its output (stim/); measure.py, the measurement of the transient benches; headroom.py; crossings.toml, the crossings of the corners; doubled_loads.sh; model/, the model bench and the model's records; cascode/, the design note's plain pairs |
+| tests/ | tests of measure.py, the model fit, the model, the stimulus and rulecheck.py; own test inputs in tests/cases/; planted faults in tests/faults/ |
+| signoff/ | the copied limits, kunslicer.toml (cells, benches, own rows, planted faults), kunslicer_preamp.toml and kunslicer_latch.toml (the drawn blocks, one row each, a planted layout fault), pending |
+| doc/ | datasheet, design note, model records, design review, design failures, latch and SR latch margins, preamplifier headroom and crossings, layout, the pictures and plots.py |
