@@ -518,8 +518,13 @@ latch extracted (SR latch and DAC schematic). Its logs are in build/crossings/. 
 row that these benches carry was met at every crossing. The own hysteresis row was missed at
 ss_lowres_cold, which is the cold case of the open item in doc/failures.rst, and make exits
 non-zero for that miss. These runs took the system and trim benches as they were at 1028b7a;
-both were shortened after it (doc/failures.rst, "System bench too slow for CI"), and the
-crossings were not run again with the shorter benches.
+both were shortened after it (doc/failures.rst, "System bench too slow for CI" and "Trim bench
+too long for the CI budget with the model and the flow"). ``make crossings`` ran again with the
+shorter benches on commit ac05749, whose netlists and layout script are those of 1028b7a: every
+figure of the table came out the same to the digits shown, but for the residual offset at
+tt_vcm_high, whose upper end moved from 0.45 to 0.55 mV, one 0.1 mV step of the staircase. The
+trim bench's windows held the trip points at every crossing, and repeat_changes was 0 in all 16
+trim runs. The hysteresis row was missed at ss_lowres_cold as before (1.1 to 1.4 mV).
 
 .. list-table::
    :header-rows: 1
