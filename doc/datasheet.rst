@@ -101,6 +101,8 @@ Operating conditions
      - 1 kohm a side, 30 ps edges
    * - Bias ibias
      - 50 uA
+   * - ibias on before the release of rst_n
+     - at least 400 ns (see Start-up)
    * - Data rate
      - 1 GS/s (2 GS/s at the typical corner, stretch row)
    * - Output load
@@ -115,15 +117,79 @@ Calibration sequence
 --------------------
 
 1. Assert rst_n. squelch rises at once, trim goes to 0 and done to 0.
-2. Run clk and clk_cal at 250 MHz from one source. The driver is squelched, so both inputs sit
-   at the common mode.
-3. Release rst_n. The logic waits 8 cycles, then for each bit from 5 down to 0 it sets the bit,
+2. Turn ibias on, and run clk and clk_cal at 250 MHz from one source. The driver is squelched,
+   so both inputs sit at the common mode.
+3. Release rst_n once ibias has been on for the time given under Operating conditions. The
+   logic waits 8 cycles, then for each bit from 5 down to 0 it sets the bit,
    drops the two decisions still made with the old code, takes 5 decisions and keeps the bit
    when 3 or more are 1.
 4. done rises 56 cycles (224 ns) after the release, squelch falls, and the half-unit source
    moves to its run position, which places the trip point within about half a step of zero.
 5. Switch clk to 1 GHz. clk_cal may keep running; the logic ignores decision until the next
    reset.
+
+Start-up
+--------
+
+The DAC's unit sources mirror nbias, which the preamplifier makes from ibias in a
+diode-connected NMOS of 14 units. The DAC's own gates, the diode and the 0.5 pF of cap_cmim
+all sit on that node and are charged by a few microamperes, so the DAC's full-scale current
+needs 200 to 330 ns after ibias turns on to come within 1% of its final value. The search must
+not run on a bias that is still moving, because the upper bits are decided first. Released
+together with ibias, bits 5 to 3 would be decided on a DAC at 60 to 66% of its full scale at
+the slow corners (S), by 128 ns after the release.
+
+We therefore ask for ibias to be on for at least 400 ns before rst_n is released. The
+project's own row startup holds the settling time to that bound at every corner, and the
+logic's 8-cycle wait adds 32 ns before the first counted decision. By then the full scale is
+within 0.1% at every corner (S), which moves a trip point by less than a twentieth of a step.
+
+.. list-table:: Time from ibias on to within 1% of the final value (startup bench, code 63)
+   :header-rows: 1
+
+   * - Corner
+     - nbias, S
+     - DAC full scale, S
+     - nbias, E
+     - DAC full scale, E
+     - Full-scale current
+   * - typ
+     - 200 ns
+     - 248 ns
+     - 211 ns
+     - 261 ns
+     - 23.1 uA
+   * - slow_cold
+     - 219 ns
+     - 280 ns
+     - 233 ns
+     - 297 ns
+     - 17.8 uA
+   * - slow_hot
+     - 255 ns
+     - 313 ns
+     - 268 ns
+     - 329 ns
+     - 19.6 uA
+   * - fast_cold
+     - 160 ns
+     - 200 ns
+     - 170 ns
+     - 211 ns
+     - 27.4 uA
+   * - slow_hot_lowres
+     - 255 ns
+     - 313 ns
+     - 269 ns
+     - 329 ns
+     - 19.7 uA
+
+The bench (bench/startup.sp) starts from the operating point with ibias off, turns the 50 uA
+on with a 1 ns edge, and reads nbias and the current that the DAC returns to ground. Its
+figures come from ``signoff sim signoff/kunslicer.toml startup --corner
+typ,slow_cold,slow_hot,fast_cold,slow_hot_lowres --samples 0 -j 2`` on commit b9bfa49 (E: the
+preamplifier extracted, the DAC schematic) and the same command with ``--schematic`` (S). The
+shares at 128 ns and within 0.1% at 432 ns are read from the S runs' waveforms.
 
 Characteristics
 ---------------
