@@ -882,6 +882,7 @@ def delayed_clock(block, size, pmos_top, nmos_y, line_y, clock_bar, clock_end, t
     p_strips, p_fingers, _ = place(block, "pmos", inverter_p, -active_width(block, "pmos", inverter_p) / 2,
                                    pmos_top - height(inverter_p))
     assert abs(n_strips[1]) < 0.001 and abs(p_strips[1]) < 0.001
+    assert all(abs(n[0] - p[0]) < 0.001 for n, p in zip(n_fingers, p_fingers))
     for left, right in n_fingers:
         block.box(POLY, left, pmos_top, right, nmos_y)
     block.box(METAL1, -0.08, pmos_top, 0.08, nmos_y)
@@ -899,8 +900,8 @@ def delayed_clock(block, size, pmos_top, nmos_y, line_y, clock_bar, clock_end, t
     stack_x = clock_end - 0.1 - 0.405
     stack_strips, stack_fingers, stack_width = place(block, "nmos", stack, stack_x, nmos_y)
     assert stack_x > n_width / 2 + 0.21
-    clk_strips, clk_fingers, clk_width = place(block, "pmos", size["nand_clk_p"], stack_x,
-                                               pmos_top - height(size["nand_clk_p"]))
+    clk_strips, _, clk_width = place(block, "pmos", size["nand_clk_p"], stack_x,
+                                     pmos_top - height(size["nand_clk_p"]))
     clk_finger, rate_finger = stack_fingers
     block.box(POLY, clk_finger[0], pmos_top, clk_finger[1], nmos_y)
     clk_x = (clk_finger[0] + clk_finger[1]) / 2
@@ -957,7 +958,7 @@ def delayed_clock(block, size, pmos_top, nmos_y, line_y, clock_bar, clock_end, t
     block.box(METAL2, -tap_x - 0.145, vdd_y - 0.1, tap_x + 0.145, vdd_y + 0.1)
     well_bottom = pmos_top - max(height(inverter_p), 1.0) - 0.31
     block.box(NWELL, -tap_x - 0.9, well_bottom, tap_x + 0.9, pmos_top + 0.31)
-    return vss_y, well_bottom
+    return vss_y
 
 
 def latch(layout):
@@ -983,8 +984,6 @@ def latch(layout):
     pmos_y = cross_top + 2.3
     row_top = pmos_y + height(size["cross_p"]) + 0.6 + height(size["precharge_out"])
     late_y = row_top + 1.4
-    late_height = max(height(size["precharge_out_late"]),
-                      size["equalise_late"]["ng"] * (height(size["equalise_late"]) + 0.4) - 0.4)
     levels = {"pair_top": pair_top, "cross": cross_y, "cross_top": cross_top, "pmos": pmos_y,
               "vdd": pmos_y + 0.2, "row_top": row_top, "late": late_y,
               "late_vdd": late_y + height(size["precharge_out_late"]) / 2,
@@ -1111,8 +1110,8 @@ def latch(layout):
     vss_track = tail_y + 0.5
     for x in tail_strips[1::2]:
         block.via("Metal1", "Metal2", x, vss_track)
-    generator_vss, _ = delayed_clock(block, size, generator_pmos_top, generator_nmos_y, late_line,
-                                     clock_bar, clock_end, -tap_x)
+    generator_vss = delayed_clock(block, size, generator_pmos_top, generator_nmos_y, late_line,
+                                  clock_bar, clock_end, -tap_x)
     for y in (vss_track, generator_vss):
         for x in (ring_left + 0.4, -ring_left - 0.4):
             block.via("Metal1", "Metal2", x, y)
