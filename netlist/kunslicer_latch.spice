@@ -1,10 +1,11 @@
 * kunslicer_latch
 .subckt kunslicer_latch inp inn clk rate2g outp_n outn_n vdd vss
 
-* Delayed clock. clk_late follows clk about 150 ps later at slow_cold and holds the
-* evaluation on after clk falls. It passes no gate on the rising edge: clk itself starts the
-* evaluation. rate2g high holds clk_late low, which leaves the latch as a plain StrongARM
-* for the short low phase at 2 GS/s.
+* Delayed clock. clk_late falls about 185 ps after clk at slow_cold (80 ps at fast_cold)
+* and holds the evaluation on until then. With 150 ps the trip point still moved by 0.34 mV
+* at slow_cold. No gate stands on the rising edge: clk itself starts the evaluation.
+* rate2g high holds clk_late low, which leaves a plain StrongARM for the short low phase
+* at 2 GS/s.
 XMrate_p rate1g rate2g vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ static
 XMrate_n rate1g rate2g vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ static
 XMnand_clk_p clk_late_n clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ sets the delay of the falling edge
