@@ -731,3 +731,90 @@ even the third attempt would come to about 1.37 GHz extracted, at 22 ps more del
 gain (which also raises the latch's share of the input offset). The budget served the delay row,
 which is met at every corner, so none of the attempts was taken. It stays on the pending list
 as missed, with 1.13 GHz extracted as its figure.
+
+Evaluation window: first series precharge did not reset at 2 GS/s
+-----------------------------------------------------------------
+
+The delayed clock (doc/margins.rst, "Evaluation window") turns every precharge device into two
+PMOS in series. The first cut had 1 um clk devices over 2 um clk_late devices, and the equaliser
+(1.2 um) between the inner nodes. In a copy of the delay2g bench at typ with rate2g high, q
+never moved: the losing output reached only 1.17 V in the 250 ps low phase, so the same side
+lost every cycle. The equaliser did nothing there, because both inner nodes sit at vdd.
+
+Fix: the clk device at the output with ng=2 (its one drain strip on the output), the clk_late
+device twice as wide at vdd, and an equaliser of three PMOS in series (clk, clk_late, clk)
+directly between the outputs. A single clk-gated equaliser would short the outputs during the
+stretch. The copies were schematic runs of
+``signoff sim signoff/kunslicer.toml delay2g hysteresis --schematic`` on netlists derived from
+e97050f.
+
+Evaluation window: weak precharge made the hysteresis worse
+-----------------------------------------------------------
+
+With the stretch and a 2 um over 4 um precharge, the slow_cold hysteresis (hysteresis bench,
+schematic, no mismatch) rose to 2.47 mV: the precharge now gets only about 330 ps, and the
+outputs were still 18 mV apart at the next rising edge. With the ng=2 devices and the direct
+equaliser it fell to 0.04 to 0.10 mV. Then the hot corners went negative (-0.31 mV at slow_hot,
+-0.25 mV at slow_hot_lowres), because the 1 um precharge of dp and dn left them 7 mV apart;
+1.6 um over 3.2 um mended that. The delayed clock's fall at first came 149 ps after the pin's
+and left 0.26 to 0.34 mV at slow_cold. A weaker first inverter for a longer delay gave a slow
+edge that starved the precharge (1.15 mV, and 9.25 mV when weaker still), so the chain is now a
+NAND with rate1g and a strong inverter with a sharp fall, 185 ps after the pin at slow_cold
+(118 ps at typ). All schematic, in copies of the latch netlist before ad5bcca.
+
+Evaluation window: the double-tail latch was too slow at 1.08 V and -20 C
+--------------------------------------------------------------------------
+
+The alternative to the stretch was a double-tail latch. With a 12 um clocked tail, a 6 um input
+pair, a 12 um PMOS tail driven by an inverter of clk and a 3 um/2 um latch stage, it gave 554.4 ps
+at slow_cold and 0.605 mV of hysteresis (schematic, delay and hysteresis benches on a copy). At
+1.08 V and -20 C the second stage sits with both devices near threshold behind the PMOS tail's
+drop, and the first-stage nodes collapse within about 50 ps, so its regeneration is no faster
+than the StrongARM's. Its first cut also had the decision's polarity inverted, which showed as
+trip points at the +-20 mV ends of the hysteresis bench's bracket. Not taken; the comparison
+table is in doc/margins.rst.
+
+Evaluation window: q no longer follows at 2 GS/s and slow_hot
+-------------------------------------------------------------
+
+Open. With rate2g high the latch is a plain StrongARM again, but its outputs now carry the
+wider series precharge and equaliser. In ``signoff sim signoff/kunslicer.toml delay2g
+--schematic --corner slow_hot`` on ad5bcca the outputs are still 190 mV apart when the clock
+falls, and q does not follow the input (the first cut, e97050f, gave 345.1 ps there). The
+stretch row delay_2g is held at typ, where it gives 196.0 ps on the schematic, so no row fails.
+The datasheet states 2 GS/s at the typical corner only.
+
+Drawn latch with the delayed clock: joins and small rule faults
+---------------------------------------------------------------
+
+Found with ``signoff run signoff/kunslicer_latch.toml --only drc,lvs`` on drafts of the redraw
+before 6f7a1e9. LVS first found 25 PMOS and 25 nets against 17 and 21: precharge_p and
+precharge_dp were each split in two, since the kit's PCell does not join a device's strips of one
+net and the stacks were joined strip by strip only. Metal2 joins over XM7_late's inner strips
+and over XM9's outer strips mended it. DRC then found the PCells' own pSD of XM5 and XM9 0.15 um
+apart (pSD.b, one pSD now covers the PMOS rows), a poly pad above XM11_late starting at the
+active's edge (Cnt.f, Gat.d), Metal1 under its minimum area at the supply vias of the 0.3 um
+devices (M1.d, pads added), and a precharge_dp join 0.055 um from the clk riser (M2.b, moved
+over XM9).
+
+DAC bias settled after the search had ended
+-------------------------------------------
+
+No bench started without its bias, so none showed this. The start-up bench (bench/startup.sp)
+steps ibias on from an operating point with it off. The DAC's full-scale current came within 1%
+only 200 to 329 ns later (``signoff sim signoff/kunslicer.toml startup --corner
+typ,slow_cold,slow_hot,fast_cold,slow_hot_lowres --samples 0 -j 2`` on b9bfa49, preamplifier
+extracted), while the search ends 224 ns after the release of rst_n. nbias carries about
+2.17 pF at slow_cold (1.33 pF of DAC source gates, 0.55 pF of cap_cmim, 0.29 pF of the diode
+itself) against the diode's 53 uS, a time constant of about 40 ns, and each unit's current needs
+nbias within 0.73 mV to be within 1%. In copies of the bench, an ideal current in place of the
+PMOS mirror and the cascode-gate capacitor removed changed nothing; the nbias capacitor removed
+gave 186 ns, and a diode four times wider with no capacitor 67 ns. No circuit change we tried
+settles within the logic's 8-cycle wait, and a longer wait in the logic would lengthen every
+system run.
+
+Fix: the datasheet asks for ibias to be on at least 400 ns before rst_n is released, and the
+own row startup holds the settling time within that at every corner. The same copies showed
+that the nbias capacitor does nothing for the kickback (1.35162 against 1.35174 mV at
+fast_cold, schematic); dropping it at the next redraw of the preamplifier would take a third off
+the settling time.

@@ -23,19 +23,26 @@ pull-down of q is gated by the inverter of the other side, and the pull-up of q 
 inverter. q therefore rises one stage later than it falls, and the drivers are sized to make up
 for that stage.
 
-Latch devices (kunslicer_latch):
+Latch devices (kunslicer_latch), with the delayed clock of the next section:
 
-=========  ==================  ======  ======  ==  =================
-Device     Role                W (um)  L (um)  ng  Finger width (um)
-=========  ==================  ======  ======  ==  =================
-XMtail     clocked tail        12      0.13    6   2
-XM1, XM2   input pair          6       0.13    4   1.5
-XM3, XM4   cross-coupled NMOS  3       0.18    2   1.5
-XM5, XM6   cross-coupled PMOS  0.8     0.13    2   0.4
-XM7, XM8   output precharge    1       0.13    1   1
-XM9, XM10  internal precharge  0.6     0.13    1   0.6
-XM11       equaliser           1.2     0.13    1   1.2
-=========  ==================  ======  ======  ==  =================
+=====================  ==============================  ======  ======  ==  =================
+Device                 Role                            W (um)  L (um)  ng  Finger width (um)
+=====================  ==============================  ======  ======  ==  =================
+XMtail                 clocked tail                    12      0.13    6   2
+XMtail_late            tail held by clk_late           12      0.13    6   2
+XM1, XM2               input pair                      6       0.13    4   1.5
+XM3, XM4               cross-coupled NMOS              3       0.18    2   1.5
+XM5, XM6               cross-coupled PMOS              0.8     0.13    2   0.4
+XM7, XM8               output precharge, clk           4       0.13    2   2
+XM7_late, XM8_late     output precharge, clk_late      8       0.13    4   2
+XM9, XM10              internal precharge, clk         1.6     0.13    2   0.8
+XM9_late, XM10_late    internal precharge, clk_late    3.2     0.13    2   1.6
+XM11, XM12             equaliser, clk                  2       0.13    2   1
+XM11_late              equaliser, clk_late             3       0.13    2   1.5
+XMrate_p, XMrate_n     rate2g inverter                 0.3     0.13    1   0.3
+XMnand_*               clk and rate1g NAND             0.3-1   0.13    1
+XMlate_p, XMlate_n     clk_late driver                 3/6     0.13    2   1.5/3
+=====================  ==============================  ======  ======  ==  =================
 
 SR latch devices (kunslicer_sr):
 
@@ -49,8 +56,77 @@ XMqn, XMbn                   q and qb pull-down      1.2      0.13     1
 XMkqp, XMkbp / XMkqn, XMkbn  keepers                 0.3/0.3  0.13     1
 ===========================  ======================  =======  =======  ====
 
+Evaluation window
+-----------------
+
+At 1 GS/s the clock is high for about 0.47 ns. At slow_cold (ss, 1.08 V, -20 C) the latch
+outputs were still linear in the input within about +-2 mV when the clock fell, the SR latch then
+kept its last state, and the trip point moved by 0.9 to 1.6 mV with the last decision. The latch
+now evaluates for longer without any gate between the clk pin and the tail on the rising edge.
+A NAND of clk and rate1g (the inverse of the static pin rate2g) and a strong inverter make
+clk_late, a copy of the clock delayed by 118 ps at typ and 185 ps at slow_cold on its fall.
+clk_late drives a second tail device (XMtail_late) in parallel with the clocked tail, and the
+vdd-side device of every precharge pair, which is now two PMOS in series with the clk device at
+the node. The equaliser is three PMOS in series (clk, clk_late, clk), since a single clk device
+would short the outputs during the stretch. The evaluation thus lasts until clk_late falls,
+about 0.61 ns at typ and 0.67 ns at slow_cold, and the precharge gets the remaining 330 to
+430 ps. With rate2g high clk_late stays low and the latch is a plain StrongARM again, for the
+250 ps low phase at 2 GS/s.
+
+We compared this with a double-tail latch, whose regeneration does not rely on PMOS below
+threshold, each with its whole clock path from the harness's sg13g2_buf_4, on the schematic.
+Delay is at 5 mV (delay bench), hysteresis from the hysteresis bench without mismatch, and the
+clock-pin load is the charge drawn on a rising edge over vdd, for the latch alone (a plain
+ngspice deck with the kit's corner libraries, not a signoff run).
+
+==============================  ==========  ========  =========  ========  =========  ===============  ============
+Latch, schematic                Hysteresis  Delay     Delay      Delay     Delay      Delay            Clock pin,
+                                slow_cold   typ       slow_cold  slow_hot  fast_cold  slow_hot_lowres  typ
+==============================  ==========  ========  =========  ========  =========  ===============  ============
+no stretch (e97050f)            0.977 mV    186.5 ps  358.0 ps   326.9 ps  115.4 ps   338.9 ps         25.4 fF
+delayed clock (ad5bcca)         0.117 mV    195.2 ps  347.9 ps   334.4 ps  121.6 ps   345.1 ps         44.0 fF
+double-tail (copy)              0.605 mV    251.9 ps  554.4 ps   470.1 ps  163.7 ps   486.2 ps         32.6 fF
+==============================  ==========  ========  =========  ========  =========  ===============  ============
+
+The double-tail's second stage sits with both devices near threshold behind its PMOS tail at
+1.08 V and -20 C, so it regenerates no faster than the StrongARM there, and it misses the delay
+row. The delayed clock was taken. Commands:
+``signoff sim signoff/kunslicer.toml delay hysteresis --schematic --corner
+typ,slow_cold,slow_hot,fast_cold,slow_hot_lowres --samples 0`` on each commit or copy.
+
+On ad5bcca (schematic, the same commands with kickback and cin, and the hysteresis bench with
+``--samples 3`` at slow_cold):
+
+===============  ==========  ==========  =========  ========  ===================  ============
+Corner           Delay       Power       Kickback   cin       Hysteresis, nominal  Delay, 2 mV
+===============  ==========  ==========  =========  ========  ===================  ============
+typ              195.2 ps    0.630 mW    0.90 mV    31.1 fF   0.000 mV             219.9 ps
+slow_cold        347.9 ps    0.476 mW    0.55 mV    31.0 fF   0.117 mV             453.6 ps
+slow_hot         334.4 ps    0.510 mW    0.66 mV    31.1 fF   -0.107 mV            397.0 ps
+fast_cold        121.6 ps    0.788 mW    1.28 mV    32.5 fF   0.010 mV             134.1 ps
+slow_hot_lowres  345.1 ps    0.501 mW    0.60 mV    30.0 fF   -0.127 mV            407.4 ps
+===============  ==========  ==========  =========  ========  ===================  ============
+
+With mismatch at slow_cold the hysteresis bench gave 0.117, 0.078 and 0.107 mV for samples 1 to
+3. The stretch costs about 0.16 mW at typ, mostly in the wider precharge and the clock chain.
+
+At 2 mV and slow_cold the decision is complete well inside the window. From the clock's rising
+edge (a copy of the delay bench at +-2 mV with clk_late and the latch and SR nodes saved,
+schematic, ad5bcca), the SR latch's inputs cross half the supply at 331 and 355 ps, q crosses
+50% at 421 and 454 ps and settles (90% and 10%) at 443 and 473 ps, clk falls at 484 ps and
+clk_late at 669 ps. q has settled about 196 ps before the evaluation ends.
+
+At 250 MHz the high phase is 2 ns, so the stretch plays no part in the calibration. A copy of
+the hysteresis bench clocked at 250 MHz gave 0 mV at slow_cold and slow_hot and a slow_cold trip
+point of 0.210 mV, against 0.190 mV without the stretch.
+
+The drawn latch with its delayed clock is described in doc/layout.rst. Its figures in the whole
+slicer, with the core extracted, are in the README.
+
 Delay, power and kickback
 -------------------------
+
+The figures in this section and the next two are from the latch before the stretch.
 
 Delay is from the clock edge to q, 50% to 50%, at 5 mV and 1 GS/s, the worse of both edges.
 The figures come from
