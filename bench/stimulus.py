@@ -10,14 +10,14 @@ DATA_PERIOD_NS = 1.0
 EDGE_NS = 0.03
 FIRST_EDGE_NS = 2.0
 RESET_RELEASE_NS = 9.0
-CAL_EDGES = 62
-SETTLE_EDGES = 10
-STAIR_LIMIT_MV = 2.0
+CAL_EDGES = 59
+SETTLE_EDGES = 2
+STAIR_LIMIT_MV = 1.7
 STAIR_STEP_MV = 0.1
 PRBS_MV = 5.0
 PRBS_LEAD_BITS = 7
 DATA_LEAD_NS = 0.6
-STOP_AFTER_NS = 4.0
+STOP_AFTER_NS = 2.0
 
 
 def prbs7(count, seed=0x7F):
@@ -99,6 +99,7 @@ def build():
     first_down = first_up + len(stair_up)
     first_prbs = first_down + len(stair_down) + PRBS_LEAD_BITS
     schedule = {
+        "generated": "by bench/stimulus.py; edit the generator, not this file",
         "data_start_ns": data_start,
         "stop_ns": stop,
         "edges_ns": data_edges,

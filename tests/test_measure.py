@@ -180,7 +180,7 @@ def test_system_residual_is_worst_trip_not_midpoint(schedule):
 
 
 def test_system_trip_beyond_the_staircase_is_no_figure(schedule):
-    # 4 mV of hysteresis puts both trip points 2 mV out, past the +-2 mV staircase
+    # 4 mV of hysteresis puts both trip points 2 mV out, past the +-1.7 mV staircase
     with pytest.raises(measure.MeasureError, match="finds no trip point"):
         measure.system_figures(system_columns(schedule, 0.0, hysteresis_mv=4.0), schedule, VDD)
 

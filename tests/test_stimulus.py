@@ -1,5 +1,8 @@
 import pathlib
+import re
 import sys
+
+import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
@@ -45,3 +48,47 @@ def test_data_is_prbs_at_five_millivolts():
 def test_committed_include_matches_generator(tmp_path):
     stimulus.write_include(tmp_path / "system.inc", stimulus.build()[1])
     assert (tmp_path / "system.inc").read_text() == (ROOT / "bench" / "stim" / "system.inc").read_text()
+
+
+def rising_edges(points):
+    """Midpoints of the low-to-high ramps of a unit square wave."""
+    return [(start + end) / 2 for (start, low), (end, high) in zip(points, points[1:])
+            if low == 0.0 and high == 1.0]
+
+
+def test_last_decision_is_captured_and_read_before_the_stop():
+    schedule, waves = stimulus.build()
+    last = schedule["edges_ns"][-1]
+    assert any(abs(edge - (last + stimulus.DATA_PERIOD_NS)) < 1e-9 for edge in rising_edges(waves["clk"]))
+    # measure.py reads a decision 1.8 periods after the edge that made it
+    assert last + 1.8 * stimulus.DATA_PERIOD_NS < schedule["stop_ns"]
+
+
+def deck_times(text):
+    """Stop time and the stops that change the time step control, in ns, from the system deck."""
+    stop = re.search(r"^tran \S+ ([0-9.]+)n ", text, re.MULTILINE)
+    switches = [float(value) for value in re.findall(r"^stop when time > ([0-9.]+)n$", text, re.MULTILINE)]
+    if not stop or len(switches) != 2:
+        raise ValueError("the deck names no stop time, or not two switches")
+    return float(stop.group(1)), switches
+
+
+def test_deck_times_known_and_garbled():
+    text = "stop when time > 12.5n\ntran 20p 40n 0 1n\nstop when time > 30n\n"
+    assert deck_times(text) == (40.0, [12.5, 30.0])
+    with pytest.raises(ValueError):
+        deck_times("stop when time > 12.5n\ntran 20p 40n 0 1n\n")
+
+
+def test_deck_stops_and_switches_with_the_schedule():
+    schedule, _ = stimulus.build()
+    stop_ns, (staircases_ns, prbs_ns) = deck_times((ROOT / "bench" / "system.sp").read_text())
+    assert stop_ns == schedule["stop_ns"]
+    edges = schedule["edges_ns"]
+    first_clock = schedule["data_start_ns"] - stimulus.EDGE_NS / 2
+    # calibration's step holds until done, a cycle late at worst, and ends before the fast clock
+    assert schedule["reset_release_ns"] + 57 * stimulus.CAL_PERIOD_NS <= staircases_ns < first_clock
+    # the PRBS-7's step starts after the last staircase decision, before the first lead bit
+    last_stair = edges[schedule["stair_down"][1] - 1]
+    first_lead = edges[schedule["stair_down"][1]] - stimulus.DATA_LEAD_NS - stimulus.EDGE_NS / 2
+    assert last_stair + 0.25 < prbs_ns < first_lead
