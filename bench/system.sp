@@ -32,7 +32,7 @@ save decision done q clk trim0 trim1 trim2 trim3 trim4 trim5
 * With any A device in the circuit ngspice overrides trtol for the whole run: 1 by default, or
 * the whole number in xtrtol, read again at each resume. Calibration takes 2, since a looser step
 * flipped the last trim bit of fast_cold sample 1. The staircases take 3, and the PRBS-7 takes
-* 14 from its first lead bit on, as its 5 mV lies fifty staircase steps clear of any trip point.
+* 28 from its first lead bit on, as its 5 mV lies fifty staircase steps clear of any trip point.
 * Each stop prints "Too many iterations without convergence" and the run goes on at resume.
 * The stop times follow bench/stim/system.json (tests/test_stimulus.py).
 set xtrtol=2
@@ -43,7 +43,7 @@ set xtrtol=3
 stop when time > 309.3n
 resume
 delete all
-set xtrtol=14
+set xtrtol=28
 resume
 
 set wr_singlescale
