@@ -17,7 +17,7 @@ CAL_TB_DIR := $(RTL_BUILD)/tb
 CAL_TB_BIN := $(CAL_TB_DIR)/Vkunslicer_cal_tb
 
 .PHONY: all cosim lint-rtl test-rtl clean-rtl test test-py system stimulus layout layout-png rulecheck doubled-loads \
-	headroom crossings flow model-params cascode-note model-records plots
+	headroom crossings flow model-params cascode-note model-records plots startup-system
 
 all: cosim layout
 
@@ -69,6 +69,10 @@ test: test-py test-rtl
 # The main job: calibration and PRBS-7 at the typical corner
 system: cosim layout
 	$(SIGNOFF) sim $(CONFIG) system --corner typ -j $(JOBS)
+
+# The system bench after a bias start-up at slow_cold, beside the same run from an operating point
+startup-system: cosim layout
+	$(SIGNOFF) sim $(CONFIG) system system_startup --corner slow_cold --samples 0 -j 2
 
 # Layout of the preamplifier and latch
 KLAYOUT      := klayout

@@ -224,11 +224,14 @@ def parse_windows(text):
 
 def figures_for(argv):
     bench = argv[0] if argv else ""
-    if bench == "system" and len(argv) == 1:
+    if bench == "system" and len(argv) in (1, 2):
+        schedule = ROOT / argv[1] if len(argv) == 2 else SCHEDULE
+        if not schedule.is_file():
+            raise MeasureError(f"{schedule}: no such schedule")
         vdd = environment_vdd()
         names = ["v(done)", "v(decision)"] + [f"v(trim{bit})" for bit in range(6)]
         columns = read_table(run_folder() / "system.dat", names)
-        return system_figures(columns, json.loads(SCHEDULE.read_text()), vdd)
+        return system_figures(columns, json.loads(schedule.read_text()), vdd)
     if bench == "delay" and len(argv) == 3:
         try:
             first_ns, period_ns = float(argv[1]), float(argv[2])
@@ -239,7 +242,7 @@ def figures_for(argv):
     if bench == "kickback" and len(argv) == 2:
         columns = read_table(run_folder() / "kickback.dat", ["v(inp)", "v(inn)", "v(srcp)", "v(srcn)"])
         return kickback_figures(columns, parse_windows(argv[1]))
-    raise MeasureError("usage: measure.py system | delay FIRST_NS PERIOD_NS | kickback WINDOWS")
+    raise MeasureError("usage: measure.py system [SCHEDULE] | delay FIRST_NS PERIOD_NS | kickback WINDOWS")
 
 
 def main(argv):

@@ -19,6 +19,11 @@ PRBS_LEAD_BITS = 7
 DATA_LEAD_NS = 0.6
 STOP_AFTER_NS = 2.0
 
+# start-up run: ibias steps on, and rst_n is released after the datasheet's minimum time
+IBIAS_ON_NS = 9.0
+IBIAS_EDGE_NS = 1.0
+BIAS_WAIT_NS = 400.0
+
 
 def prbs7(count, seed=0x7F):
     """PRBS-7 (x^7 + x^6 + 1), one bit a call, from a non-zero seed."""
@@ -38,9 +43,10 @@ def staircase(limit_mv, step_mv):
     return up, list(reversed(up))
 
 
-def clock_edges():
+def clock_edges(delay_ns=0.0):
     """Rising edges: 250 MHz for calibration, then 1 GS/s."""
-    edges = [FIRST_EDGE_NS + k * CAL_PERIOD_NS for k in range(CAL_EDGES)]
+    extra = int(round(delay_ns / CAL_PERIOD_NS))
+    edges = [FIRST_EDGE_NS + k * CAL_PERIOD_NS for k in range(CAL_EDGES + extra)]
     start = edges[-1] + CAL_PERIOD_NS
     return edges, start
 
@@ -71,8 +77,12 @@ def level_pwl(changes, stop):
     return points
 
 
-def build():
-    cal_edges, data_start = clock_edges()
+def build(delay_ns=0.0):
+    """Schedule and waves; delay_ns moves the reset release and all that follows it."""
+    if delay_ns % CAL_PERIOD_NS:
+        raise ValueError(f"a delay of {delay_ns} ns is no whole number of calibration cycles")
+    release = RESET_RELEASE_NS + delay_ns
+    cal_edges, data_start = clock_edges(delay_ns)
     stair_up, stair_down = staircase(STAIR_LIMIT_MV, STAIR_STEP_MV)
     pattern = prbs7(127)
     lead = pattern[-PRBS_LEAD_BITS:]
@@ -108,14 +118,23 @@ def build():
         "stair_down": [first_down, first_down + len(stair_down)],
         "prbs": [first_prbs, first_prbs + len(pattern)],
         "prbs_bits": pattern,
-        "reset_release_ns": RESET_RELEASE_NS,
+        "reset_release_ns": release,
     }
     waves = {
         "clk": square_pwl(cal_edges + data_edges + tail, clk_period, stop),
         "clk_cal": square_pwl(cal_clock, lambda rise: CAL_PERIOD_NS, stop),
-        "rst_n": level_pwl([(0.0, 0.0), (RESET_RELEASE_NS, 1.0)], stop),
+        "rst_n": level_pwl([(0.0, 0.0), (release, 1.0)], stop),
         "data": level_pwl(data, stop),
     }
+    return schedule, waves
+
+
+def build_startup():
+    """The same run with ibias off until IBIAS_ON_NS and rst_n released BIAS_WAIT_NS later."""
+    schedule, waves = build(BIAS_WAIT_NS)
+    schedule["ibias_on_ns"] = IBIAS_ON_NS
+    on = IBIAS_ON_NS + IBIAS_EDGE_NS
+    waves["ibias"] = [(0.0, 0.0), (IBIAS_ON_NS, 0.0), (on, 1.0), (schedule["stop_ns"], 1.0)]
     return schedule, waves
 
 
@@ -136,9 +155,9 @@ def main():
     parser.add_argument("--out", default=str(pathlib.Path(__file__).parent / "stim"))
     out = pathlib.Path(parser.parse_args().out)
     out.mkdir(parents=True, exist_ok=True)
-    schedule, waves = build()
-    write_include(out / "system.inc", waves)
-    (out / "system.json").write_text(json.dumps(schedule, indent=1) + "\n")
+    for name, (schedule, waves) in (("system", build()), ("system_startup", build_startup())):
+        write_include(out / f"{name}.inc", waves)
+        (out / f"{name}.json").write_text(json.dumps(schedule, indent=1) + "\n")
 
 
 if __name__ == "__main__":

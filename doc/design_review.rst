@@ -185,3 +185,77 @@ name their runs in doc/margins.rst, doc/headroom.rst and doc/layout.rst.
        SR latch and DAC schematic"; the model fault is later work; every such row lists all
        five corners.
      - make headroom; the fault sr_pullup_length; the README's table.
+
+Fourth round
+------------
+
+The whole specification stood built at this round (CI run of d22be4a). The analog design, the
+logic and model, the documents and the run time were read again, with short runs of the
+reviewers' own copies at one corner, and the plan for the margin work was read against them.
+This round lists the findings that the evaluation window, the start-up bound and the shorter
+system bench address. R4.3, R4.5, R4.7, R4.8, R4.9, P3 and P4 (the calibration under noise, the
+temperature record, the logic's directed test, the model's window and parameter reader, the
+documents and the drawn macro) are open and come with that work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R4.1
+     - The transistor runs have hysteresis but no noise, and the model has noise but no
+       hysteresis. At slow_cold samples sat at 0.95 to 1.25 mV after a 0 with 0.9 to 1.6 mV of
+       hysteresis (core extracted), so one code of noise error would put a part near 2.1 mV.
+     - residual margin
+     - The hysteresis is removed at its cause (R4.2). The calibration under noise and records
+       with noise and hysteresis together are open.
+     - the own hysteresis, trip_after_zero and trip_after_one rows at every corner and sample;
+       the model's records are open.
+   * - R4.2
+     - At slow_cold the latch outputs were still linear in the input within about +-2 mV when
+       the clock fell after 0.47 ns, so the SR latch kept its last state.
+     - costs the residual margin
+     - A delayed copy of the clock (clk_late, 185 ps behind the pin's fall at slow_cold) holds a
+       second tail on and the series precharge off, so the latch evaluates for about 0.67 ns;
+       no gate on the rising edge, and a static pin rate2g holds it off at 2 GS/s. Chosen over
+       a double-tail latch on a recorded comparison (doc/margins.rst, "Evaluation window").
+     - the own hysteresis row at every corner and sample with the core extracted, the delay
+       row at every corner, the latch's own configuration with its redrawn layout; the delay
+       at 2 mV at slow_cold recorded in doc/margins.rst.
+   * - R4.4
+     - ibias stepped on at slow_cold: the DAC's full scale reaches 94% only at 230 ns, and the
+       search ends 224 ns after reset, so upper bits are decided on a DAC far from its weight.
+     - a code error of up to 1.5 steps
+     - The cause is 2.2 pF on nbias against a 53 uS diode (about 40 ns); no circuit change
+       tried settled within the logic's 32 ns wait. The datasheet asks for ibias to be on at
+       least 400 ns before rst_n is released.
+     - the own row startup (bench/startup.sp) at every corner, at most 400 ns; make
+       startup-system, a slow_cold system run with ibias stepped on and rst_n released at the
+       minimum time, recorded in the datasheet.
+   * - R4.6
+     - With integration loads (preamplifier outputs at 10 fF, latch-to-SR wires at 3 fF, SR
+       inner loads tripled, 6 fF on q and qb) the slow_cold delay rose from 388.5 to 411.1 ps.
+     - delay margin for the drawn macro
+     - The margin work keeps the delay at most 405 ps at every corner with the core extracted.
+     - the delay row at every corner; the drawn SR latch, DAC and top are open.
+   * - P1
+     - A clock shaper as a two-stage OR on the pin costs 85 ps at slow_cold on the rising edge
+       (116 ps with kit cells), a delay of about 471 ps.
+     - blocks delay
+     - No gate on the rising edge: the pin drives the first tail and the node-side precharge
+       devices directly, and only the stretch passes the NAND and inverter.
+     - the delay row at every corner with the stretch.
+   * - P2
+     - CI took 154.8 CPU-minutes on one machine and 308 on a slower one; on a 2-core machine of
+       the slower kind that is about 154 minutes against CI's 120. The system bench was 71% of it.
+     - CI cannot land on 2 cores
+     - The system bench's phases are shorter and its time step is set for each phase, so each
+       run takes well under half the CPU time of d22be4a's, with the same codes and trip
+       points within one staircase step at typ and slow_cold (doc/failures.rst, "System bench
+       too slow for CI").
+     - the README's record of a CI run on two cores, with its wall and user time beside
+       d22be4a's on the same machine.

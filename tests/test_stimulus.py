@@ -1,3 +1,4 @@
+import json
 import pathlib
 import re
 import sys
@@ -92,3 +93,38 @@ def test_deck_stops_and_switches_with_the_schedule():
     last_stair = edges[schedule["stair_down"][1] - 1]
     first_lead = edges[schedule["stair_down"][1]] - stimulus.DATA_LEAD_NS - stimulus.EDGE_NS / 2
     assert last_stair + 0.25 < prbs_ns < first_lead
+
+
+def test_startup_run_waits_for_the_bias():
+    plain, _ = stimulus.build()
+    schedule, waves = stimulus.build_startup()
+    bias_edge = [time for time, value in waves["ibias"] if 0.0 < value]
+    assert bias_edge[0] == stimulus.IBIAS_ON_NS + stimulus.IBIAS_EDGE_NS
+    assert schedule["reset_release_ns"] - stimulus.IBIAS_ON_NS == stimulus.BIAS_WAIT_NS
+    # everything after the release moves by the wait, the clocks keep running from the start
+    assert schedule["data_start_ns"] == plain["data_start_ns"] + stimulus.BIAS_WAIT_NS
+    assert schedule["levels_mv"] == plain["levels_mv"]
+    assert rising_edges(waves["clk"])[0] == rising_edges(stimulus.build()[1]["clk"])[0]
+
+
+def test_delay_must_be_whole_cycles():
+    with pytest.raises(ValueError):
+        stimulus.build(2.0)
+
+
+def test_startup_deck_stops_and_switches_with_the_schedule():
+    plain, _ = stimulus.build()
+    schedule, _ = stimulus.build_startup()
+    stop_ns, switches = deck_times((ROOT / "bench" / "system.sp").read_text())
+    startup_stop, startup_switches = deck_times((ROOT / "bench" / "system_startup.sp").read_text())
+    shift = schedule["reset_release_ns"] - plain["reset_release_ns"]
+    assert startup_stop == stop_ns + shift == schedule["stop_ns"]
+    assert startup_switches == [time + shift for time in switches]
+
+
+def test_committed_startup_files_match_generator(tmp_path):
+    schedule, waves = stimulus.build_startup()
+    stimulus.write_include(tmp_path / "system_startup.inc", waves)
+    stim = ROOT / "bench" / "stim"
+    assert (tmp_path / "system_startup.inc").read_text() == (stim / "system_startup.inc").read_text()
+    assert json.loads((stim / "system_startup.json").read_text()) == schedule
