@@ -30,14 +30,24 @@ aout [done_d squelch_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d]
 save decision done q clk trim0 trim1 trim2 trim3 trim4 trim5
 
 * With any A device in the circuit ngspice overrides trtol for the whole run: 1 by default, or
-* the whole number in xtrtol, read again at each resume. Calibration takes 2, since a looser step
-* flipped the last trim bit of fast_cold sample 1. The staircases take 3, and the PRBS-7 takes
-* 28 from its first lead bit on, as its 5 mV lies fifty staircase steps clear of any trip point.
-* Each stop prints "Too many iterations without convergence" and the run goes on at resume.
-* The stop times follow bench/stim/system.json (tests/test_stimulus.py).
-set xtrtol=2
-stop when time > 237n
+* the whole number in xtrtol, read again at each resume. The comparisons that the logic counts
+* (from the first trim code at 38 ns to the last vote's comparison at 218 ns) take 2, since 3
+* flipped the last trim bit of fast_cold sample 1. The staircases take 3. The rest takes 28:
+* reset, the logic's wait, the end of calibration, the settle edges and the PRBS-7, whose 5 mV
+* lies fifty staircase steps clear of any trip point. Each stop prints "Too many iterations
+* without convergence", and the run goes on at resume. tests/test_stimulus.py holds the stop
+* times to bench/stim/system.json and to the logic's timing.
+set xtrtol=28
+stop when time > 37.5n
 tran 20p 445n 0 1n
+delete all
+set xtrtol=2
+stop when time > 218.5n
+resume
+delete all
+set xtrtol=28
+stop when time > 239.3n
+resume
 delete all
 set xtrtol=3
 stop when time > 309.3n

@@ -68,27 +68,39 @@ def deck_times(text):
     """Stop time and the stops that change the time step control, in ns, from the system deck."""
     stop = re.search(r"^tran \S+ ([0-9.]+)n ", text, re.MULTILINE)
     switches = [float(value) for value in re.findall(r"^stop when time > ([0-9.]+)n$", text, re.MULTILINE)]
-    if not stop or len(switches) != 2:
-        raise ValueError("the deck names no stop time, or not two switches")
+    if not stop or len(switches) != 4 or switches != sorted(switches):
+        raise ValueError("the deck names no stop time, or not four switches in order")
     return float(stop.group(1)), switches
 
 
 def test_deck_times_known_and_garbled():
-    text = "stop when time > 12.5n\ntran 20p 40n 0 1n\nstop when time > 30n\n"
-    assert deck_times(text) == (40.0, [12.5, 30.0])
+    text = "stop when time > 1n\ntran 20p 40n 0 1n\nstop when time > 2n\nstop when time > 3n\nstop when time > 4n\n"
+    assert deck_times(text) == (40.0, [1.0, 2.0, 3.0, 4.0])
     with pytest.raises(ValueError):
         deck_times("stop when time > 12.5n\ntran 20p 40n 0 1n\n")
+    with pytest.raises(ValueError):
+        deck_times(text.replace("> 3n", "> 5n"))
 
 
 def test_deck_stops_and_switches_with_the_schedule():
     schedule, _ = stimulus.build()
-    stop_ns, (staircases_ns, prbs_ns) = deck_times((ROOT / "bench" / "system.sp").read_text())
+    stop_ns, (counted_ns, uncounted_ns, staircases_ns, prbs_ns) = deck_times((ROOT / "bench" / "system.sp").read_text())
     assert stop_ns == schedule["stop_ns"]
+
+    # The logic waits 8 cycles after reset, then sets a trim code every 8 cycles and counts the
+    # comparisons made in the first 5 cycles with each code.
+    period = stimulus.CAL_PERIOD_NS
+    release = schedule["reset_release_ns"]
+    first = min(edge for edge in (stimulus.FIRST_EDGE_NS + k * period for k in range(64)) if edge > release)
+    first_code = first + 7 * period
+    last_comparison = first + 52 * period
+    assert first_code - period + 0.25 < counted_ns < first_code - stimulus.EDGE_NS / 2
+    assert last_comparison + 0.25 < uncounted_ns < last_comparison + period - stimulus.EDGE_NS / 2
+
+    # the staircases' step from their first level on, the PRBS-7's after their last decision
     edges = schedule["edges_ns"]
-    first_clock = schedule["data_start_ns"] - stimulus.EDGE_NS / 2
-    # calibration's step holds until done, a cycle late at worst, and ends before the fast clock
-    assert schedule["reset_release_ns"] + 57 * stimulus.CAL_PERIOD_NS <= staircases_ns < first_clock
-    # the PRBS-7's step starts after the last staircase decision, before the first lead bit
-    last_stair = edges[schedule["stair_down"][1] - 1]
-    first_lead = edges[schedule["stair_down"][1]] - stimulus.DATA_LEAD_NS - stimulus.EDGE_NS / 2
-    assert last_stair + 0.25 < prbs_ns < first_lead
+    first_up, _ = schedule["stair_up"]
+    _, last_down = schedule["stair_down"]
+    lead = stimulus.DATA_LEAD_NS + stimulus.EDGE_NS / 2
+    assert edges[first_up - 1] + 0.25 < staircases_ns < edges[first_up] - lead
+    assert edges[last_down - 1] + 0.25 < prbs_ns < edges[last_down] - lead
