@@ -73,6 +73,29 @@ With both changes two CI runs of the same circuits and benches took 150.4 CPU-mi
 160 that we keep to. The trim bench at reltol 3e-4 saved nothing (typ and slow_cold, samples 1
 and 2: about 54 CPU-seconds a run at 3e-4 and at 1e-4), so it stays at 1e-4. Not fixed further.
 
+For a CI machine of 2 cores the bench had to come down by another 60%. The 40 ps largest step
+was not what held it back: with 1 ns the run took 4% fewer iterations. The cause was XSPICE. With
+any A device in the circuit ngspice cuts trtol from 7 to 1 for the whole run, unless the control
+variable xtrtol names another whole number, which ngspice reads again at each resume. Gear at
+trtol 7 and reltol 5e-4 ran in less than half the time, but it moved the trip points of typ
+sample 2 by up to 0.19 mV against gear at reltol 1e-4 and trtol 1. Trapezoidal integration with
+the steps given below kept them within 60 uV at typ samples 1 and 2 and slow_cold sample 2. These
+figures come from ``ngspice -b`` on copies of the run decks that ``signoff sim
+signoff/kunslicer.toml system --corner typ --samples 2`` (and ``--corner slow_cold``) wrote at
+d22be4a, core extracted, with the staircases in steps of 10 uV. A looser step in the calibration
+(trtol 3 at reltol 2.5e-4) gave fast_cold sample 1 trim code 34, where gear at reltol 1e-4 and
+the bench of d22be4a give 35.
+
+Fix: trapezoidal integration at reltol 2.5e-4, with trtol 2 for the comparisons that the logic
+counts, 3 for the staircases and 28 for the rest (reset, the logic's wait, the end of the
+calibration, the settle edges and the PRBS-7), switched by stop and resume. The phases are
+shorter as well: the 1 GS/s clock starts one spare cycle after done (238 ns), with 2 settle edges,
+staircases over +-1.7 mV and a stop 2 ns after the last edge (445 ns instead of 479). Run side by
+side with d22be4a, ``signoff sim signoff/kunslicer.toml system --corner typ --samples 2 -j 2``
+took 163.5 CPU-seconds against 436.3 (62.5% less) and at slow_cold 160.3 against 403.8 (60.3%
+less), commit 3be6b7f, core extracted. The trim codes were the same at all five corners, samples
+1 and 2, every trip point within one 0.1 mV step and PRBS-7 without error.
+
 The decision did not follow the input at 2 GS/s
 -----------------------------------------------
 
