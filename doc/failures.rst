@@ -69,9 +69,10 @@ trip point that ends at the edge of its window gives no figure: a copy of the be
 code-32 window narrowed to +-0.1 mV printed its message and no figure at typ
 (``signoff sim`` with ``--samples 0`` on a configuration that adds that copy as a bench).
 With both changes two CI runs of the same circuits and benches took 150.4 CPU-minutes (commit
-7d47124) and 166.5 (commit 584fdd3, the run named in the README), the second a little over the
+7d47124) and 166.5 (commit 584fdd3), the second a little over the
 160 that we keep to. The trim bench at reltol 3e-4 saved nothing (typ and slow_cold, samples 1
-and 2: about 54 CPU-seconds a run at 3e-4 and at 1e-4), so it stays at 1e-4. Not fixed further.
+and 2: about 54 CPU-seconds a run at 3e-4 and at 1e-4), so it stays at 1e-4. The system bench
+stayed at reltol 3e-4 with a 40 ps largest step until the change below.
 
 For a CI machine of 2 cores the bench had to come down by another 60%. The 40 ps largest step
 was not what held it back: with 1 ns the run took 4% fewer iterations. The cause was XSPICE. With
