@@ -599,3 +599,82 @@ no PRBS-7 error. The offset share (untrimmed offset over reach) stayed within -0
 the slowest crossing, ss with resistors bcs at -20 C, keeps 33 ps (7%) under the delay limit.
 It is slower than any locked corner (388.5 ps at slow_cold in the same state of the design)
 and is not one of them, so it is held here and not in CI.
+
+With the delayed clock in the latch and the shorter system bench, ``make crossings JOBS=3`` ran
+again on commit 81d9b06 (preamplifier and latch extracted, SR latch and DAC schematic; delay
+without mismatch, trim and system with 2 samples). Every binding row was met at every crossing,
+and the own hysteresis row too, with 0.3 mV at ss_lowres_cold against 1.1 to 1.4 mV before.
+repeat_changes was 0 in all 16 trim runs, and done rose at 230.03 ns in every system run.
+Mismatch samples are drawn afresh for a netlist with more devices, so the trim codes of a sample
+are not comparable with the table above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 16 14 14 14 14
+
+   * - Crossing
+     - Delay (ps)
+     - Trim range (mV)
+     - Residual (mV)
+     - Hysteresis (mV)
+     - PRBS-7 errors
+     - Trim code
+   * - ff_hot_low
+     - 199.1
+     - 30.5 to 31.0
+     - 0.25 to 0.35
+     - -0.2 to -0.1
+     - 0
+     - 25 to 30
+   * - fs_hot_low
+     - 261.8
+     - 28.8 to 29.3
+     - 0.35 to 0.45
+     - -0.2
+     - 0
+     - 24 to 30
+   * - sf_hot_low
+     - 267.0
+     - 30.6 to 31.1
+     - -0.15 to 0.45
+     - -0.2 to -0.1
+     - 0
+     - 24 to 30
+   * - ss_cold_high
+     - 208.7
+     - 32.5 to 32.8
+     - -0.15 to 0.25
+     - -0.1
+     - 0
+     - 25 to 30
+   * - ff_highres
+     - 124.6
+     - 29.0 to 29.5
+     - -0.25 to 0.35
+     - 0
+     - 0
+     - 26 to 31
+   * - ss_lowres_cold
+     - 384.6
+     - 23.5 to 24.1
+     - 0.55 to 0.85
+     - 0.3
+     - 0
+     - 22 to 30
+   * - tt_vcm_low
+     - 204.8
+     - 30.8 to 31.3
+     - -0.05 to 0.25
+     - -0.1
+     - 0
+     - 25 to 30
+   * - tt_vcm_high
+     - 202.7
+     - 27.9 to 28.4
+     - -0.25 to -0.15
+     - -0.1
+     - 0
+     - 24 to 30
+
+The slowest crossing, ss with resistors bcs at -20 C, now keeps 65 ps (14%) under the delay limit
+and 20 ps under the 405 ps that the margin work aims at.
