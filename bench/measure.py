@@ -245,15 +245,20 @@ def figures_for(argv):
     raise MeasureError("usage: measure.py system [SCHEDULE] | delay FIRST_NS PERIOD_NS | kickback WINDOWS")
 
 
-def main(argv):
+def report(program, figures_of, argv):
+    """Print the figures as signoff reads them, or the error and a non-zero status."""
     try:
-        figures = figures_for(argv[1:])
+        figures = figures_of(argv[1:])
     except MeasureError as error:
-        print(f"measure.py: {error}", file=sys.stderr)
+        print(f"{program}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def main(argv):
+    return report("measure.py", figures_for, argv)
 
 
 if __name__ == "__main__":

@@ -4,7 +4,7 @@
 import math
 import sys
 
-from measure import MeasureError, read_table, run_folder, value_at
+from measure import MeasureError, read_table, report, run_folder, value_at
 
 TOLERANCE = 0.01
 
@@ -61,14 +61,7 @@ def figures_for(argv):
 
 
 def main(argv):
-    try:
-        figures = figures_for(argv[1:])
-    except MeasureError as error:
-        print(f"startup.py: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("startup.py", figures_for, argv)
 
 
 if __name__ == "__main__":
