@@ -11,11 +11,7 @@ vdiff diff 0 pulse(-5m 5m 0.7n 30p 30p 0.47n 1n)
 bsrcp srcp 0 v = {vcm} + 0.5 * v(diff)
 bsrcn srcn 0 v = {vcm} - 0.5 * v(diff)
 
-.csparam supply = {vdd}
-
 .control
-* rate2g high: no stretch at 2 GS/s
-alter vrate2g dc = supply
 save clk q
 tran 1p 7n
 set wr_singlescale

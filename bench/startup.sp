@@ -20,9 +20,8 @@ xtrim outp outn nbias vdd vdd vdd vdd vdd vdd vdd vdd vss_dac kunslicer_trimdac
 
 * latch in precharge as the preamplifier's load
 vclk clk_src 0 0
-vrate2g rate2g 0 0
 xclkbuf clk clk_src vdd 0 sg13g2_buf_4
-xlatch outp outn clk rate2g latp_n latn_n vdd 0 kunslicer_latch
+xlatch outp outn clk latp_n latn_n vdd 0 kunslicer_latch
 
 * wire loads of the top netlist
 xcwinp inp 0 cparasitic c=3f

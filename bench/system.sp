@@ -16,12 +16,13 @@ save decision done q clk trim0 trim1 trim2 trim3 trim4 trim5
 * With any A device in the circuit ngspice overrides trtol for the whole run: 1 by default, or
 * the whole number in xtrtol, read again at each resume. The comparisons that the logic counts
 * (from the first trim code at 38 ns to the last vote's comparison at 218 ns) take 2, since 3
-* flipped the last trim bit of fast_cold sample 1. The staircases take 3. The rest takes 28:
+* flipped the last trim bit of fast_cold sample 1. The staircases take 3. The rest takes 10:
 * reset, the logic's wait, the end of calibration, the settle edges and the PRBS-7, whose 5 mV
-* lies fifty staircase steps clear of any trip point. Each stop prints "Too many iterations
+* lies fifty staircase steps clear of any trip point. With 28 there, 2 of 30 runs of a latch
+* variant stopped with "Timestep too small" (at the squelch release and in the PRBS-7). Each stop prints "Too many iterations
 * without convergence", and the run goes on at resume. tests/test_stimulus.py holds the stop
 * times to bench/stim/system.json and to the logic's timing.
-set xtrtol=28
+set xtrtol=10
 stop when time > 37.5n
 tran 20p 445n 0 1n
 delete all
@@ -29,7 +30,7 @@ set xtrtol=2
 stop when time > 218.5n
 resume
 delete all
-set xtrtol=28
+set xtrtol=10
 stop when time > 239.3n
 resume
 delete all
@@ -37,7 +38,7 @@ set xtrtol=3
 stop when time > 309.3n
 resume
 delete all
-set xtrtol=28
+set xtrtol=10
 resume
 
 set wr_singlescale

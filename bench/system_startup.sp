@@ -14,7 +14,7 @@ gibias vdd ibias ibias_unit 0 50u
 save decision done q clk trim0 trim1 trim2 trim3 trim4 trim5 xdut.nbias
 
 * the system bench's step control, every time 400 ns later
-set xtrtol=28
+set xtrtol=10
 stop when time > 437.5n
 tran 20p 845n 0 1n
 delete all
@@ -22,7 +22,7 @@ set xtrtol=2
 stop when time > 618.5n
 resume
 delete all
-set xtrtol=28
+set xtrtol=10
 stop when time > 639.3n
 resume
 delete all
@@ -30,7 +30,7 @@ set xtrtol=3
 stop when time > 709.3n
 resume
 delete all
-set xtrtol=28
+set xtrtol=10
 resume
 
 meas tran nbias_at_release find v(xdut.nbias) at=409n

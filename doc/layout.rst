@@ -31,7 +31,7 @@ spines put about 8 fF on each of its outputs.
 .. image:: kunslicer_latch.png
    :width: 45%
 
-The pictures were made by ``make layout-png``, the latch's on commit cc9347e.
+The pictures were made by ``make layout-png``.
 
 Preamplifier
 ------------
@@ -105,53 +105,24 @@ drain_n the inp gate line below it, in about equal parts.
 Latch
 -----
 
-The two halves of the latch are mirror images about a vertical centre line. clk runs up that
-line on Metal3, from the tails at the bottom to the precharge rows at the top, and clk_late runs
-over it on Metal4, from its own inverter to the same places, so both halves see the same clock
-wiring. From the bottom:
+The two halves of the latch are mirror images about a vertical centre line, and clk runs up
+that line on Metal3, from the tail's gate bar at the bottom to the clock line on Metal2 above
+the PMOS devices. From the bottom:
 
-- the delayed clock, an NMOS row over a PMOS row in a well of its own. The clk_late inverter
-  (XMlate_n, XMlate_p) stands on the centre line with its fingers running straight through the
-  gap between the rows, and its output rises on the centre line to the clk_late line. The NAND
-  stands to its right (XMnand_clk_n and XMnand_rate_n in series in one diffusion, XMnand_clk_p
-  and XMnand_rate_p below them), and the rate inverter at the right end. Every gate is contacted
-  in the gap, where the NAND's output also runs to the inverter. The NAND takes clk from the
-  tails' gate bar by a Metal1 drop,
-- the clk_late line on Metal2, from one end of the tail to the other,
-- both tails in one diffusion of twelve 2 um fingers, the six clk fingers (XMtail) in the middle
-  and three clk_late fingers (XMtail_late) at each end, each group with its own gate bar below.
-  The tail net takes the even strips, which lie straight under the pair's five sources, and a
-  Metal2 track over the device joins them. The sources are brought out to the guard ring on
-  Metal2,
+- the clocked tail, its three drain strips joined by a Metal2 track over the device and its
+  sources brought out to the guard ring on Metal2,
 - the input lines, inp above inn, on Metal2,
-- the input pair in one diffusion of eight 1.5 um fingers (AABBAABB), every source going
-  straight down to the tail on Metal1. Both inputs are contacted 0.33 um under the pair, every
-  gate contact at the same height, and drop on Metal1 to their lines,
+- the input pair in one diffusion of eight 1.5 um fingers (AABBAABB). The tail's drains sit
+  straight under the pair's inner sources, and the two outer sources go down to the tail track
+  on Metal1. Both inputs are contacted 0.33 um under the pair, every gate contact at the same
+  height, and drop on Metal1 to their lines,
 - the tracks of dp and dn, one short Metal2 track each,
-- one column on each side with the cross-coupled NMOS and the cross-coupled PMOS above it. Their
-  drains lie on one vertical Metal1 line, which is the output,
-- the row of clk devices: the output precharge (XM7) over the column, and the equaliser's clk
-  device (XM11) beside the centre line. The output jogs 0.2 um over to XM7's drain above the
-  pull-up, and one Metal2 hop takes it on to XM11's drain. The tops of the row are level,
-- a channel 1.4 um high for both clocks. The clk gates of the row below are contacted from
-  above onto the clk line (Metal2), and the clk_late gates of the row above from below onto the
-  clk_late line (Metal3),
-- the row of clk_late devices: XM7_late straight over XM7, so that precharge_p crosses the
-  channel in two straight Metal1 strips, and the equaliser's middle device (XM11_late) on the
-  centre line,
-- the well ties at both ends of the PMOS rows, and the supply lines on Metal2 to them. Two
-  Metal3 risers take vdd down to the ties at the ends of the delayed clock's well.
-
-The node precharge (XM9) stands beside the pull-up, reached from the outer NMOS strip by a
-1.3 um Metal1 jog, with XM9_late over it. Their gates face each other across a gap of their own.
-clk comes down to it on Metal2 between the precharge columns, and clk_late on Metal3 over the
-node devices.
-
-XM11_late cannot be drawn as a mirror image with two fingers in one diffusion, because one of
-its nets would take both outer strips. It is drawn as two single-finger pieces, one above the
-other, with equalise_p on the left strip and equalise_n on the right, so the equaliser is a
-mirror image too. These strips run down through the channel to XM11 and XM12, too close
-together for a contact between them, so clk_late reaches the pieces on Metal4 from above.
+- one column on each side with the cross-coupled NMOS, the cross-coupled PMOS above it and the
+  output precharge stacked on that. Their drains lie on one vertical Metal1 line, which is the
+  output, and the PMOS supplies are joined straight up on Metal1 too,
+- the equaliser on the centre line, and the node precharge beside each column, reached from the
+  outer NMOS strip by a 0.55 um Metal1 jog,
+- the well ties at both ends of the PMOS row, and a vdd line on Metal2 across it.
 
 The inner strip of each cross-coupled NMOS lies over a drain of the pair, so dp (and dn) is a
 Metal1 strip from one device to the other plus a Metal2 track to the second pair drain and the
@@ -160,23 +131,17 @@ inner finger. The other side's output reaches them by one Metal2 line across the
 The two crossings are 0.9 um apart and sit low in the 2.3 um gap between the NMOS and the
 PMOS, because the upper one took extra load from the well edge.
 
-The script reads the sizes of the left side's devices, checks that each right-side device has
-the same size, and draws the right side as their mirror image. It stops with an error when a
-finger count no longer fits the drawing, for instance when XMtail and XMtail_late get fingers
-of different widths.
-
 The ports are labelled in the top cell:
 
-==============  =======  ==============================================
+==============  =======  ==========================================
 Port            Metal    Labelled on
-==============  =======  ==============================================
+==============  =======  ==========================================
 outp_n, outn_n  Metal1   the output column, just above the NMOS
 inp, inn        Metal2   their lines under the pair
 clk             Metal3   the centre line
-rate2g          Metal1   its contact above the rate inverter's NMOS
-vdd             Metal2   the supply line across the clk_late row
+vdd             Metal2   the line across the PMOS row
 vss             Metal1   the guard ring
-==============  =======  ==============================================
+==============  =======  ==========================================
 
 Sizes and results
 -----------------
@@ -206,77 +171,63 @@ extracted rows, at each corner:
      - 33.05
      - at most 40
    * - kunslicer_latch
-     - 16.4 x 29.1
+     - 15.0 x 16.1
      - delay (ps)
-     - 205.5
-     - 370.8
-     - 356.1
-     - 126.3
-     - 371.2
+     - 198.9
+     - 392.7
+     - 353.9
+     - 120.4
+     - 373.6
      - at most 450
 
-The preamplifier's row comes from the CI run of commit 584fdd3, where .ci/run runs ``signoff
-run signoff/kunslicer_preamp.toml -j 1`` after ``make layout``. The latch's row comes from
-``make layout`` and ``signoff run signoff/kunslicer_latch.toml -j 2`` on commit cc9347e, which
-ended SIGNOFF PASS with its planted fault caught. signoff does not build the layout. In these
-configurations the one drawn cell is extracted and the other blocks are schematic. The latch's
-worst corner is 34 ps under the 405 ps that we aim for as a layout margin. Its delay is the
-slower of the two decisions, which differ by 28 ps at slow_cold in this bench (370.8 ps rising,
-343.1 ps falling). The schematic alone gives 347.9 and 332.3 ps there (``signoff sim
-signoff/kunslicer_latch.toml delay --corner typ,slow_cold,slow_hot,fast_cold,slow_hot_lowres
---samples 0 --schematic -j 2`` on commit ad5bcca).
+The figures come from the CI run named in the README (commit 584fdd3), where .ci/run runs
+``signoff run signoff/kunslicer_preamp.toml -j 1`` and ``signoff run
+signoff/kunslicer_latch.toml -j 1`` after ``make layout``, since signoff does not build the
+layout. In these configurations the one drawn cell is extracted and the other blocks are
+schematic. The latch's worst corner is 12 ps under the 405 ps that we aim for as a layout
+margin. Its delay is the slower of the two decisions, which differ by 35 ps at slow_cold in this
+bench (392.7 ps rising, 358.0 ps falling). With both cells extracted in kunslicer.toml, the same
+CI run gave a delay of 388.5 ps at slow_cold, and cin of 35.19 fF at fast_cold.
 
 The latch's nets carry the wiring below, summed per net from build/extracted/kunslicer_latch.spice
-after ``signoff extract signoff/kunslicer_latch.toml kunslicer_latch`` on commit cc9347e. The
-whole cell has 42.6 fF (``kunslicer_latch.wiring_fF`` in the sign-off run above).
+after ``signoff extract signoff/kunslicer_latch.toml kunslicer_latch``. The whole cell has
+17.4 fF (``kunslicer_latch.wiring_fF`` in the sign-off run), against about 8 fF on each output
+alone in the track and spine style.
 
-==================  ===========  ===========  =============================================
-Nets                First (fF)   Second (fF)  Largest parts of the first (fF)
-==================  ===========  ===========  =============================================
-outp_n, outn_n      3.07         3.11         vss 0.57, outn_n 0.54, vdd 0.46,
-                                              precharge_p 0.44, dp 0.34, clk 0.32,
-                                              equalise_p 0.27
-dp, dn              2.51         2.50         tail 0.65, vss 0.51, dn 0.35, outp_n 0.34
-inp, inn            1.51         1.84         tail 0.52, vss 0.40, inn 0.33
-tail                6.98                      vss 3.79, inn 0.82, dp 0.65, dn 0.64
-clk                 7.45                      vss 1.69, vdd 1.66, clk_late 1.49
-clk_late            9.14                      vss 3.28, vdd 2.69, clk 1.49
-precharge_p, _n     2.63         2.63         vdd 1.21, outp_n 0.44, clk_late 0.33
-equalise_p, _n      1.58         1.58         equalise_n 0.62, vdd 0.30, outp_n 0.27
-==================  ===========  ===========  =============================================
+==================  ===========  ===========
+Nets                First (fF)   Second (fF)
+==================  ===========  ===========
+outp_n, outn_n      2.79         2.75
+dp, dn              2.33         2.32
+inp, inn            1.50         1.83
+tail                5.22
+clk                 4.23
+==================  ===========  ===========
 
-The same extraction of the latch before the delayed clock (commit e97050f) gives 17.4 fF for
-the whole cell, 2.78 and 2.75 fF on the outputs and 2.33 and 2.32 fF on dp and dn. On outp_n
-the increase is in the coupling to clk (0.32 against 0.19 fF) and to equalise_p (0.27 fF, a
-new net). Both lie right beside the output's drain strips in XM7 and XM11, which now have a
-finger on each side of the strip, and XM7's strips are 2 um long. The coupling to the nets
-beside the drains of XM5 and XM7 (vdd and precharge_p) is 0.90 fF, against 0.89 fF to vdd
-before, and the coupling between the outputs fell from 0.69 to 0.54 fF, since the equaliser's
-strips no longer face each other. dp and dn gained 0.18 fF. Their jog to the node precharge is
-1.3 um long against 0.55 um before, because the node precharge now stands beyond the clk riser
-between the precharge columns.
+The figures below, up to the bandwidth bench, were run on the latch branch (commit 71a3eb4),
+with the first preamplifier layout; the preamplifier was redrawn after that, and the README
+gives the figures of the present layout. In the whole slicer (signoff/kunslicer.toml,
+preamplifier and latch extracted, SR latch and DAC schematic) ``signoff sim
+signoff/kunslicer.toml delay kickback --corner
+typ,slow_cold,slow_hot,fast_cold,slow_hot_lowres -j 2`` and ``signoff sim signoff/kunslicer.toml
+delay2g --corner typ`` give:
 
-In the whole slicer (signoff/kunslicer.toml, preamplifier and latch extracted, SR latch and DAC
-schematic), ``signoff sim signoff/kunslicer.toml delay --corner
-typ,slow_cold,slow_hot,fast_cold,slow_hot_lowres --samples 0 -j 2``, then ``kickback`` and
-``cin`` in the same way, on commit cc9347e give:
+===============  ==========  ==========
+Corner           Delay       Kickback
+===============  ==========  ==========
+typ              196.6 ps    1.34 mV
+slow_cold        367.1 ps    0.73 mV
+slow_hot         359.8 ps    0.75 mV
+fast_cold        120.2 ps    2.08 mV
+slow_hot_lowres  349.6 ps    0.81 mV
+===============  ==========  ==========
 
-===============  ==========  ==========  ==========
-Corner           Delay       Kickback    cin
-===============  ==========  ==========  ==========
-typ              203.6 ps    1.03 mV     34.01 fF
-slow_cold        366.1 ps    0.65 mV     33.96 fF
-slow_hot         352.3 ps    0.72 mV     34.02 fF
-fast_cold        125.4 ps    1.45 mV     35.19 fF
-slow_hot_lowres  367.7 ps    0.69 mV     33.03 fF
-===============  ==========  ==========  ==========
-
-The limits are 450 ps, 3 mV and 40 fF. The two decisions differ by 25 ps at slow_cold (366.1 ps
-rising, 340.8 ps falling). At 2 GS/s, where rate2g holds clk_late low, ``signoff sim
-signoff/kunslicer.toml delay2g --corner typ --samples 0`` on the same commit gives 206.2 ps,
-against the 250 ps stretch row. The hysteresis row was last run on the latch before the delayed
-clock, with the first preamplifier layout (1.25 mV at slow_cold on commit 71a3eb4, against the
-+-0.5 mV target, doc/failures.rst), and has not been run on this drawing.
+The limits are 450 ps and 3 mV. Here the two decisions differ by 5 ps at most. At 2 GS/s
+(delay2g, typ) the delay is 203.9 ps, against the 250 ps stretch row, and ``signoff sim
+signoff/kunslicer.toml cin --corner typ`` gives 35.3 fF of input capacitance (at most 40 fF).
+``signoff sim signoff/kunslicer.toml hysteresis --corner slow_cold --samples 0`` gives 1.25 mV
+(trip points +0.51 mV after a 0 and -0.74 mV after a 1), against 0.99 mV on the schematic and
+the +-0.5 mV target, which is not met (doc/failures.rst).
 
 The bandwidth bench (bench/bandwidth.sp, not a row) drives the slicer differentially behind
 the harness's 1 kohm resistors at code 31 with the clock low. It prints the low-frequency gain

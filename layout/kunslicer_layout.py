@@ -16,18 +16,8 @@ PREAMP_DRAWING = {"mirror_fingers": 6, "nbias_units": 2}
 
 LATCH_NETLIST = "netlist/kunslicer_latch.spice"
 LATCH_DEVICES = {
-    "tail": "XMtail", "tail_late": "XMtail_late", "pair": "XM1", "cross_n": "XM3", "cross_p": "XM5",
-    "precharge_out": "XM7", "precharge_out_late": "XM7_late",
-    "precharge_node": "XM9", "precharge_node_late": "XM9_late",
-    "equalise": "XM11", "equalise_late": "XM11_late",
-    "rate_p": "XMrate_p", "rate_n": "XMrate_n", "nand_clk_p": "XMnand_clk_p",
-    "nand_rate_p": "XMnand_rate_p", "nand_clk_n": "XMnand_clk_n", "nand_rate_n": "XMnand_rate_n",
-    "late_p": "XMlate_p", "late_n": "XMlate_n",
-}
-# the right side's devices, drawn as mirror images of the left side's
-LATCH_TWINS = {
-    "XM1": "XM2", "XM3": "XM4", "XM5": "XM6", "XM7": "XM8", "XM7_late": "XM8_late",
-    "XM9": "XM10", "XM9_late": "XM10_late", "XM11": "XM12",
+    "tail": "XMtail", "pair": "XM1", "cross_n": "XM3", "cross_p": "XM5",
+    "precharge_out": "XM7", "precharge_node": "XM9", "equalise": "XM11",
 }
 
 
@@ -622,27 +612,6 @@ def label(block, metal, net, x1, y1, x2, y2):
         block.cell.shapes(block.layer(spec)).insert(pya.DText(net, pya.DTrans(middle.x, middle.y)))
 
 
-def height(size):
-    return size["w"] / size["ng"]
-
-
-def pad(block, spec, x, y, half_width, half_height):
-    block.box(spec, x - half_width, y - half_height, x + half_width, y + half_height)
-
-
-def place(block, kind, size, left, y):
-    """A device with its active's lower left corner at (left, y): strip and finger x, width."""
-    child, trans = block.pcell(kind, mos_params(size), left, y)
-    strips = [b.center().x for b in block.shapes_of(child, trans, METAL1)]
-    fingers = [(b.left, b.right) for b in block.shapes_of(child, trans, POLY)]
-    return strips, fingers, block.shapes_of(child, trans, ACTIV)[0].width()
-
-
-def active_width(block, kind, size):
-    child = block.variant(kind, mos_params(size))
-    return block.shapes_of(child, pya.DCplxTrans(), ACTIV)[0].width()
-
-
 class Half:
     """One side of the latch, drawn in the left side's coordinates and mirrored for the right."""
 
@@ -660,51 +629,45 @@ class Half:
     def via(self, bottom, top, x, y):
         self.block.via(bottom, top, self.mirror * x, y)
 
-    def pad(self, spec, x, y, half_width, half_height):
-        self.box(spec, x - half_width, y - half_height, x + half_width, y + half_height)
-
     def m1(self, x, y1, y2):
         self.box(METAL1, x - 0.08, y1, x + 0.08, y2)
 
     def m2(self, x1, x2, y):
-        self.box(METAL2, min(x1, x2) - 0.145, y - 0.1, max(x1, x2) + 0.145, y + 0.1)
+        self.box(METAL2, x1 - 0.145, y - 0.1, x2 + 0.145, y + 0.1)
 
     def mos(self, kind, size, left, y):
         block = self.block
-        width = self.width(kind, size)
+        child = block.variant(kind, mos_params(size))
+        width = block.shapes_of(child, pya.DCplxTrans(), ACTIV)[0].width()
         x = left if self.mirror > 0 else -left - width
         child, trans = block.pcell(kind, mos_params(size), x, y)
         strips = sorted(self.mirror * b.center().x for b in block.shapes_of(child, trans, METAL1))
         fingers = sorted(tuple(sorted((self.mirror * b.left, self.mirror * b.right)))
                          for b in block.shapes_of(child, trans, POLY))
-        return strips, fingers
+        return strips, fingers, width
 
-    def centred(self, kind, size, centre, y):
-        return self.mos(kind, size, centre - self.width(kind, size) / 2, y)
+    def clock_gate(self, finger, top, clock_y):
+        self.box(POLY, finger[0], top, finger[1], clock_y + 0.15)
+        middle = (finger[0] + finger[1]) / 2
+        self.via("GatPoly", "Metal1", middle, clock_y)
+        self.box(METAL1, middle - 0.25, clock_y - 0.105, middle + 0.25, clock_y + 0.105)
+        self.via("Metal1", "Metal2", middle, clock_y)
+        return middle
 
     def width(self, kind, size):
-        return active_width(self.block, kind, size)
+        child = self.block.variant(kind, mos_params(size))
+        return self.block.shapes_of(child, pya.DCplxTrans(), ACTIV)[0].width()
 
     def offsets(self, kind, size):
         child = self.block.variant(kind, mos_params(size))
         return [b.center().x for b in self.block.shapes_of(child, pya.DCplxTrans(), METAL1)]
 
-    def gate(self, fingers, edge, side, x):
-        """Poly bar over the finger ends beyond one edge of the active (side +1 above, -1
-        below), contacted at x; returns the contact's height."""
-        y = edge + side * 0.4
-        low, high = sorted((edge + side * 0.1, edge + side * 0.55))
-        self.box(POLY, min(fingers[0][0], x - 0.15), low, max(fingers[-1][1], x + 0.15), high)
-        self.via("GatPoly", "Metal1", x, y)
-        self.pad(METAL1, x, y, 0.145, 0.18)
-        return y
-
-    def draw(self, size, levels, pair_drains):
+    def draw(self, size, levels, pair_drains, equaliser_strip):
         near, far = pair_drains
 
         # cross-coupled NMOS, inner strip straight over the near pair drain
         left = near - self.offsets("nmos", size["cross_n"])[-1]
-        strips, cross_fingers = self.mos("nmos", size["cross_n"], left, levels["cross"])
+        strips, cross_fingers, _ = self.mos("nmos", size["cross_n"], left, levels["cross"])
         outer, column, inner = strips
         top = levels["cross_top"]
 
@@ -719,8 +682,8 @@ class Half:
         # cross-coupled PMOS over the NMOS
         pmos_y = levels["pmos"]
         left_p = column - self.offsets("pmos", size["cross_p"])[1]
-        pull_up, pull_up_fingers = self.mos("pmos", size["cross_p"], left_p, pmos_y)
-        pull_up_top = pmos_y + height(size["cross_p"])
+        pull_up, pull_up_fingers, _ = self.mos("pmos", size["cross_p"], left_p, pmos_y)
+        pull_up_top = pmos_y + size["cross_p"]["w"] / size["cross_p"]["ng"]
 
         # gate bars on both devices, joined in poly along the inner finger
         gate_x = inner
@@ -739,117 +702,40 @@ class Half:
         self.via("Metal1", "Metal2", column, self.out_y)
         self.m2(column, -gate_x, self.out_y)
         label(self.block, METAL1, self.out, *self.pin_box(column - 0.08, top, column + 0.08, top + 0.3))
-        for x in (pull_up[0], pull_up[2]):
-            self.via("Metal1", "Metal2", x, levels["vdd"])
 
-        # Row of clk devices, tops level with each other. The equaliser's clk device stands
-        # beside the centre line with its inner strip under the middle device, and the output
-        # precharge next to it.
-        row_top = levels["row_top"]
-        equaliser = size["equalise"]
-        equaliser_width = self.width("pmos", equaliser)
-        equaliser_x = -0.105 - equaliser_width / 2
-        equaliser_bottom = row_top - height(equaliser)
-        (far_eq, equaliser_out, near_eq), equaliser_fingers = self.centred(
-            "pmos", equaliser, equaliser_x, equaliser_bottom)
-        precharge = size["precharge_out"]
-        precharge_width = self.width("pmos", precharge)
-        precharge_x = equaliser_x - equaliser_width / 2 - 0.21 - precharge_width / 2
-        precharge_bottom = row_top - height(precharge)
-        precharge_strips, precharge_fingers = self.centred("pmos", precharge, precharge_x, precharge_bottom)
-        assert abs(precharge_strips[1] - precharge_x) < 0.001
+        # output precharge stacked on the pull-up, drains and supplies on common lines
+        precharge_y = levels["precharge"]
+        left_o = column - self.offsets("pmos", size["precharge_out"])[1]
+        out_strips, out_fingers, _ = self.mos("pmos", size["precharge_out"], left_o, precharge_y)
+        assert abs(out_strips[0] - pull_up[0]) < 0.001
+        self.m1(column, pull_up_top, precharge_y)
+        self.m1(pull_up[0], pull_up_top, precharge_y)
+        for x in (column, equaliser_strip):
+            self.via("Metal1", "Metal2", x, levels["out"])
+        self.m2(column, equaliser_strip, levels["out"])
 
-        # output column jogs over to the precharge drain in the gap above the pull-up
-        jog = (pull_up_top + precharge_bottom) / 2
-        self.m1(column, pull_up_top, jog + 0.08)
-        self.box(METAL1, precharge_x - 0.08, jog - 0.08, column + 0.08, jog + 0.08)
-        self.m1(precharge_x, jog - 0.08, precharge_bottom)
-
-        # one Metal2 hop from the precharge drain to the equaliser's
-        hop = equaliser_bottom + 0.2
-        for x in (precharge_x, equaliser_out):
-            self.via("Metal1", "Metal2", x, hop)
-        self.m2(precharge_x, equaliser_out, hop)
-
-        # equaliser sources joined under the device, the inner one up to the middle device
-        join = equaliser_bottom - 0.35
-        for x in (far_eq, near_eq):
-            self.m1(x, join - 0.08, equaliser_bottom)
-        self.box(METAL1, far_eq - 0.08, join - 0.08, near_eq + 0.08, join + 0.08)
-        self.m1(near_eq, row_top, levels["late"])
-
-        # Row of clk_late devices over a channel that holds both clocks: clk on Metal2 at
-        # the clk gates, clk_late on Metal3 at the clk_late gates.
-        late_y = levels["late"]
-        late = size["precharge_out_late"]
-        late_strips, late_fingers = self.centred("pmos", late, precharge_x, late_y)
-        for x in (precharge_strips[0], precharge_strips[2]):
-            assert min(abs(x - strip) for strip in late_strips[1::2]) < 0.001
-            self.m1(x, row_top, late_y)
-        for x in late_strips[0::2]:
-            self.via("Metal1", "Metal2", x, levels["late_vdd"])
-        inner_y = late_y + 0.3
-        for x in late_strips[1::2]:
-            self.via("Metal1", "Metal2", x, inner_y)
-        self.m2(late_strips[1], late_strips[-2], inner_y)
-        clock_y = self.gate(precharge_fingers, row_top, 1, precharge_x)
-        self.gate(equaliser_fingers, row_top, 1, equaliser_out)
-        for x in (precharge_x, equaliser_out):
-            self.via("Metal1", "Metal2", x, clock_y)
-        late_clock_y = self.gate(late_fingers, late_y, -1, precharge_x)
-        self.via("Metal1", "Metal3", precharge_x, late_clock_y)
-        self.pad(METAL2, precharge_x, late_clock_y, 0.38, 0.1)
-
-        # node precharge beside the pull-up, reached by a short jog, its clk_late device on it
-        node = size["precharge_node"]
-        node_late = size["precharge_node_late"]
-        node_width = max(self.width("pmos", node), self.width("pmos", node_late))
-        riser_x = precharge_x - precharge_width / 2 - 0.15
-        node_x = riser_x - 0.15 - node_width / 2
-        node_strips, node_fingers = self.centred("pmos", node, node_x, pmos_y)
+        # node precharge beside the pull-up, reached by a short jog
+        node_left = left_p - 0.3 - self.width("pmos", size["precharge_node"])
+        node_strips, node_fingers, _ = self.mos("pmos", size["precharge_node"], node_left, pmos_y)
         jog = top + 0.2
         self.m1(outer, top, jog + 0.08)
-        self.box(METAL1, node_x - 0.08, jog - 0.08, outer + 0.08, jog + 0.08)
-        self.m1(node_x, jog - 0.08, pmos_y)
-        node_top = pmos_y + height(node)
-        node_late_y = node_top + 1.4
-        supply_strips, supply_fingers = self.centred("pmos", node_late, node_x, node_late_y)
-        assert node_late_y + height(node_late) + 0.3 < late_y
-        inner_y = node_top - 0.15
-        assert inner_y > levels["vdd"] + 0.41
-        for x in (node_strips[0], node_strips[2]):
-            self.m1(x, node_top, node_late_y)
-            self.via("Metal1", "Metal2", x, inner_y)
-        self.m2(node_strips[0], node_strips[2], inner_y)
+        self.box(METAL1, node_strips[1] - 0.08, jog - 0.08, outer + 0.08, jog + 0.08)
+        self.m1(node_strips[1], jog - 0.08, pmos_y)
 
-        # Their gates face each other across a gap of their own. clk comes down to it on
-        # Metal2 between the precharge columns, clk_late on Metal3 over the node devices.
-        node_clock_y = self.gate(node_fingers, node_top, 1, node_x)
-        self.via("Metal1", "Metal2", node_x, node_clock_y)
-        self.m2(node_x, riser_x, node_clock_y)
-        self.box(METAL2, riser_x - 0.1, node_clock_y, riser_x + 0.1, clock_y)
-        self.m2(riser_x, 0.0, clock_y)
-        node_late_clock_y = self.gate(supply_fingers, node_late_y, -1, node_x)
-        self.via("Metal1", "Metal3", node_x, node_late_clock_y)
-        self.pad(METAL2, node_x, node_late_clock_y, 0.38, 0.1)
-        self.box(METAL3, node_x - 0.1, node_late_clock_y, node_x + 0.1, late_clock_y)
-        self.box(METAL3, node_x - 0.1, late_clock_y - 0.1, 0.0, late_clock_y + 0.1)
+        # supply vias, clock gates
+        for x in (pull_up[0], pull_up[2], node_strips[0]):
+            self.via("Metal1", "Metal2", x, levels["vdd"])
+        clock_y = levels["clock"]
+        self.clock_gate(out_fingers[0], precharge_y + size["precharge_out"]["w"] + 0.1, clock_y)
+        outermost = self.clock_gate(node_fingers[0], pmos_y + size["precharge_node"]["w"] + 0.1, clock_y)
 
-        # well tie along the PMOS rows, every supply line taken to it
-        tap_left = node_x - node_width / 2 - 0.8 - 1.0
-        tap_bottom = pmos_y
-        tap_top = levels["late_top"]
+        # well tie
+        tap_left = node_left - 0.8 - 1.0
         x = tap_left if self.mirror > 0 else -tap_left - 1.0
-        self.block.pcell("ntap1", {"w": um(1.0), "l": um(tap_top - tap_bottom)}, x, tap_bottom)
+        self.block.pcell("ntap1", {"w": um(1.0), "l": um(1.0)}, x, pmos_y)
         tap_x = tap_left + 0.5
-        supply_y = node_late_y + height(node_late) / 2
-        self.via("Metal1", "Metal2", node_x, supply_y)
-        for y in (levels["vdd"], supply_y, levels["late_vdd"]):
-            self.via("Metal1", "Metal2", tap_x, y)
-        self.m2(tap_x, pull_up[2], levels["vdd"])
-        self.m2(tap_x, node_x, supply_y)
-        self.m2(tap_x, 0.0, levels["late_vdd"])
-        return tap_left, tap_x
+        self.via("Metal1", "Metal2", tap_x, levels["vdd"])
+        return tap_left, tap_x, outermost
 
     def pin_box(self, x1, y1, x2, y2):
         return (min(self.mirror * x1, self.mirror * x2), y1, max(self.mirror * x1, self.mirror * x2), y2)
@@ -871,167 +757,56 @@ def ring(block, left, bottom, right, top):
     return width
 
 
-def delayed_clock(block, size, pmos_top, nmos_y, line_y, clock_bar, clock_end, tap_x):
-    """NAND and inverter that make clk_late, and the rate inverter, in a row pair under the
-    tails. NMOS above, PMOS below, gates contacted in the gap between them."""
-    gap = (pmos_top + nmos_y) / 2
-
-    # inverter on the centre line, its fingers run straight through the gap
-    inverter_n, inverter_p = size["late_n"], size["late_p"]
-    n_strips, n_fingers, n_width = place(block, "nmos", inverter_n, -active_width(block, "nmos", inverter_n) / 2, nmos_y)
-    p_strips, p_fingers, _ = place(block, "pmos", inverter_p, -active_width(block, "pmos", inverter_p) / 2,
-                                   pmos_top - height(inverter_p))
-    assert abs(n_strips[1]) < 0.001 and abs(p_strips[1]) < 0.001
-    assert all(abs(n[0] - p[0]) < 0.001 for n, p in zip(n_fingers, p_fingers))
-    for left, right in n_fingers:
-        block.box(POLY, left, pmos_top, right, nmos_y)
-    block.box(METAL1, -0.08, pmos_top, 0.08, nmos_y)
-    block.box(METAL1, -0.08, nmos_y + height(inverter_n), 0.08, line_y)
-    block.via("Metal1", "Metal4", 0.0, line_y)
-    pad(block, METAL3, 0.0, line_y, 0.38, 0.1)
-    input_x = 0.6
-    block.box(POLY, n_fingers[0][0], gap - 0.15, input_x + 0.15, gap + 0.15)
-    block.via("GatPoly", "Metal1", input_x, gap)
-
-    # NAND: series NMOS in one diffusion, clk finger on the NAND's own clk PMOS
-    clk_n, rate_n = size["nand_clk_n"], size["nand_rate_n"]
-    assert clk_n["w"] == rate_n["w"] and clk_n["l"] == rate_n["l"]
-    stack = {"w": 2 * clk_n["w"], "l": clk_n["l"], "ng": 2}
-    stack_x = clock_end - 0.1 - 0.405
-    stack_strips, stack_fingers, stack_width = place(block, "nmos", stack, stack_x, nmos_y)
-    assert stack_x > n_width / 2 + 0.21
-    clk_strips, _, clk_width = place(block, "pmos", size["nand_clk_p"], stack_x,
-                                     pmos_top - height(size["nand_clk_p"]))
-    clk_finger, rate_finger = stack_fingers
-    block.box(POLY, clk_finger[0], pmos_top, clk_finger[1], nmos_y)
-    clk_x = (clk_finger[0] + clk_finger[1]) / 2
-    stack_top = nmos_y + height(stack)
-    block.box(POLY, clk_x - 0.15, stack_top + 0.1, clk_x + 0.15, stack_top + 0.55)
-    block.via("GatPoly", "Metal1", clk_x, stack_top + 0.4)
-    block.box(METAL1, clk_x - 0.08, stack_top + 0.4, clk_x + 0.08, clock_bar)
-
-    # rate PMOS beside it; the NAND output runs along the gap to the inverter's gate
-    rate_x = stack_x + clk_width + 0.3
-    rate_strips, rate_fingers, _ = place(block, "pmos", size["nand_rate_p"], rate_x,
-                                         pmos_top - height(size["nand_rate_p"]))
-    output = stack_strips[0]
-    block.box(METAL1, output - 0.08, pmos_top, output + 0.08, nmos_y)
-    block.box(METAL1, input_x - 0.13, gap - 0.08, rate_strips[1] + 0.08, gap + 0.08)
-    block.box(METAL1, rate_strips[1] - 0.08, pmos_top, rate_strips[1] + 0.08, gap + 0.08)
-
-    # rate1g in poly from the NMOS to the PMOS finger, contacted past the NAND output
-    rate_contact = rate_strips[1] + 0.5
-    low = pmos_top + 0.2
-    block.box(POLY, rate_finger[0], low, rate_finger[1], nmos_y)
-    block.box(POLY, rate_finger[0], low, rate_contact + 0.15, low + 0.3)
-    block.box(POLY, rate_fingers[0][0], pmos_top, rate_fingers[0][1], low + 0.3)
-    block.via("GatPoly", "Metal1", rate_contact, low + 0.15)
-
-    # rate inverter, rate2g contacted above its NMOS
-    static_x = rate_contact + 0.5
-    static_n, static_n_fingers, _ = place(block, "nmos", size["rate_n"], static_x, nmos_y)
-    static_p, _, _ = place(block, "pmos", size["rate_p"], static_x, pmos_top - height(size["rate_p"]))
-    finger = static_n_fingers[0]
-    block.box(POLY, finger[0], pmos_top, finger[1], nmos_y)
-    block.box(METAL1, static_n[0] - 0.08, pmos_top, static_n[0] + 0.08, nmos_y)
-    block.box(METAL1, rate_contact - 0.13, low + 0.07, static_n[0] + 0.08, low + 0.23)
-    rate2g_x = (finger[0] + finger[1]) / 2
-    rate2g_y = nmos_y + height(size["rate_n"]) + 0.4
-    block.box(POLY, rate2g_x - 0.15, rate2g_y - 0.3, rate2g_x + 0.15, rate2g_y + 0.15)
-    block.via("GatPoly", "Metal1", rate2g_x, rate2g_y)
-    pad(block, METAL1, rate2g_x, rate2g_y, 0.145, 0.18)
-    label(block, METAL1, "rate2g", rate2g_x - 0.1, rate2g_y - 0.1, rate2g_x + 0.1, rate2g_y + 0.1)
-
-    # supplies: vss on Metal2 over the NMOS, vdd over the PMOS to a tie at each end
-    # the short devices' strips are below the Metal1 minimum area with their via alone
-    vss_y = nmos_y + 0.15
-    for x in (n_strips[0], n_strips[2], stack_strips[2], static_n[1]):
-        block.via("Metal1", "Metal2", x, vss_y)
-        pad(block, METAL1, x, vss_y, 0.145, 0.18)
-    vdd_y = pmos_top - 0.15
-    for x in (p_strips[0], p_strips[2], clk_strips[1], rate_strips[0], static_p[1]):
-        block.via("Metal1", "Metal2", x, vdd_y)
-        pad(block, METAL1, x, vdd_y, 0.145, 0.18)
-    for x in (-tap_x, tap_x):
-        block.pcell("ntap1", {"w": um(1.0), "l": um(1.0)}, x - 0.5, pmos_top - 1.0)
-        block.via("Metal1", "Metal3", x, vdd_y)
-    block.box(METAL2, -tap_x - 0.145, vdd_y - 0.1, tap_x + 0.145, vdd_y + 0.1)
-    well_bottom = pmos_top - max(height(inverter_p), 1.0) - 0.31
-    block.box(NWELL, -tap_x - 0.9, well_bottom, tap_x + 0.9, pmos_top + 0.31)
-    return vss_y
-
-
 def latch(layout):
     size = netlist_sizes(LATCH_NETLIST, LATCH_DEVICES)
-    twins = netlist_sizes(LATCH_NETLIST, {role: LATCH_TWINS[name] for role, name in LATCH_DEVICES.items()
-                                          if name in LATCH_TWINS})
-    for role, twin in twins.items():
-        if twin != size[role]:
-            raise ValueError("%s and its mirror image differ in size" % LATCH_DEVICES[role])
     block = Block(layout, "kunslicer_latch", [])
 
     # rows from the bottom, the centre line at x = 0
-    generator_pmos_top = 1.5 + 0.31 + max(height(size["late_p"]), 1.0)
-    generator_nmos_y = generator_pmos_top + 1.2
-    late_line = generator_nmos_y + max(height(size["late_n"]), height(size["nand_clk_n"]) + 0.8) + 0.5
-    clock_bar = late_line + 0.55
-    tail_y = clock_bar + 0.33
-    tail_top = tail_y + height(size["tail"])
+    tail_y = 2.0
+    tail_top = tail_y + size["tail"]["w"] / size["tail"]["ng"]
     pair_y = tail_top + 1.6
     pair_top = pair_y + size["pair"]["w"] / size["pair"]["ng"]
     cross_y = pair_top + 1.15
     cross_top = cross_y + size["cross_n"]["w"] / size["cross_n"]["ng"]
     pmos_y = cross_top + 2.3
-    row_top = pmos_y + height(size["cross_p"]) + 0.6 + height(size["precharge_out"])
-    late_y = row_top + 1.4
+    precharge_y = pmos_y + size["cross_p"]["w"] / size["cross_p"]["ng"] + 0.6
     levels = {"pair_top": pair_top, "cross": cross_y, "cross_top": cross_top, "pmos": pmos_y,
-              "vdd": pmos_y + 0.2, "row_top": row_top, "late": late_y,
-              "late_vdd": late_y + height(size["precharge_out_late"]) / 2,
-              "late_top": late_y + height(size["precharge_out_late"])}
-    assert height(size["precharge_out"]) > height(size["equalise"])
+              "vdd": pmos_y + 0.2, "out": pmos_y + 1.05, "precharge": precharge_y,
+              "clock": precharge_y + size["precharge_out"]["w"] + 0.33}
 
-    # Both tails in one diffusion: the clk fingers in the middle and the clk_late fingers
-    # split between the ends, tail on the even strips under the pair's sources.
-    tail, tail_late = size["tail"], size["tail_late"]
-    assert height(tail) == height(tail_late) and tail["l"] == tail_late["l"]
-    assert tail["ng"] % 2 == 0 and tail_late["ng"] % 2 == 0
-    both = {"w": tail["w"] + tail_late["w"], "l": tail["l"], "ng": tail["ng"] + tail_late["ng"]}
-    width = active_width(block, "nmos", both)
-    tail_strips, fingers, _ = place(block, "nmos", both, -width / 2, tail_y)
-    side = tail_late["ng"] // 2
-    groups = [fingers[:side], fingers[side:side + tail["ng"]], fingers[side + tail["ng"]:]]
-    for group in groups:
-        block.box(POLY, group[0][0], tail_y - 0.48, group[-1][1], tail_y - 0.15)
-        for left, right in group:
-            block.via("GatPoly", "Metal1", (left + right) / 2, clock_bar)
-        block.box(METAL1, (group[0][0] + group[0][1]) / 2 - 0.13, clock_bar - 0.08,
-                  (group[-1][0] + group[-1][1]) / 2 + 0.13, clock_bar + 0.08)
+    # clocked tail, gate bar below, drains joined over the device
+    child = block.variant("nmos", mos_params(size["tail"]))
+    width = block.shapes_of(child, pya.DCplxTrans(), ACTIV)[0].width()
+    child, trans = block.pcell("nmos", mos_params(size["tail"]), -width / 2, tail_y)
+    tail_strips = [b.center().x for b in block.shapes_of(child, trans, METAL1)]
+    fingers = block.shapes_of(child, trans, POLY)
+    clock_bar = tail_y - 0.33
+    block.box(POLY, fingers[0].left, tail_y - 0.48, fingers[-1].right, tail_y - 0.15)
+    for finger in fingers:
+        block.via("GatPoly", "Metal1", finger.center().x, clock_bar)
+    block.box(METAL1, fingers[0].center().x - 0.13, clock_bar - 0.08, fingers[-1].center().x + 0.13, clock_bar + 0.08)
     block.via("Metal1", "Metal3", 0.0, clock_bar)
     block.box(METAL2, -0.4, clock_bar - 0.1, 0.4, clock_bar + 0.1)
-    clock_end = (groups[1][-1][0] + groups[1][-1][1]) / 2 + 0.13
-    drops = []
-    for group in (groups[0], groups[2]):
-        left, right = group[len(group) // 2]
-        x = (left + right) / 2
-        block.box(METAL1, x - 0.08, late_line, x + 0.08, clock_bar)
-        block.via("Metal1", "Metal2", x, late_line)
-        drops.append(x)
-    block.box(METAL2, drops[0] - 0.145, late_line - 0.1, drops[1] + 0.145, late_line + 0.1)
     tail_track = tail_top - 0.5
-    for x in tail_strips[0::2]:
+    for x in tail_strips[1::2]:
+        block.box(METAL1, x - 0.08, tail_top, x + 0.08, pair_y)
         block.via("Metal1", "Metal2", x, tail_track)
-    block.box(METAL2, tail_strips[0] - 0.145, tail_track - 0.1, tail_strips[-1] + 0.145, tail_track + 0.1)
 
-    # input pair in one diffusion, AABBAABB, one gate bar a unit, sources straight down
+    # input pair in one diffusion, AABBAABB, one gate bar a unit
     both = {"w": 2 * size["pair"]["w"], "l": size["pair"]["l"], "ng": 2 * size["pair"]["ng"]}
     child = block.variant("nmos", mos_params(both))
     width = block.shapes_of(child, pya.DCplxTrans(), ACTIV)[0].width()
     child, trans = block.pcell("nmos", mos_params(both), -width / 2, pair_y)
     pair_strips = [b.center().x for b in block.shapes_of(child, trans, METAL1)]
     fingers = block.shapes_of(child, trans, POLY)
-    for x in pair_strips[0::2]:
-        assert min(abs(x - strip) for strip in tail_strips[0::2]) < 0.001
-        block.box(METAL1, x - 0.08, tail_top, x + 0.08, pair_y)
+    for x in tail_strips[1::2]:
+        assert min(abs(x - strip) for strip in pair_strips[::2]) < 0.001
+
+    # outer pair sources down to the tail's track, outside the tail
+    for x in (pair_strips[0], pair_strips[-1]):
+        block.box(METAL1, x - 0.08, tail_track - 0.105, x + 0.08, pair_y)
+        block.via("Metal1", "Metal2", x, tail_track)
+    block.box(METAL2, pair_strips[0] - 0.145, tail_track - 0.1, pair_strips[-1] + 0.145, tail_track + 0.1)
 
     # Both inputs are contacted at the same height under the pair and go down to their lines
     # on Metal1. With inp's contacts nearer the pair, dp took 0.1 fF more from inp than dn from
@@ -1053,6 +828,18 @@ def latch(layout):
         block.box(METAL2, contacts[0] - 0.145, y - 0.1, contacts[-1] + 0.145, y + 0.1)
         label(block, METAL2, net, contacts[0] - 0.1, y - 0.1, contacts[0] + 0.1, y + 0.1)
 
+    # equaliser on the centre line
+    child = block.variant("pmos", mos_params(size["equalise"]))
+    width = block.shapes_of(child, pya.DCplxTrans(), ACTIV)[0].width()
+    child, trans = block.pcell("pmos", mos_params(size["equalise"]), -width / 2, pmos_y)
+    equaliser = [b.center().x for b in block.shapes_of(child, trans, METAL1)]
+    finger = block.shapes_of(child, trans, POLY)[0]
+    clock_y = levels["clock"]
+    block.box(POLY, finger.left, pmos_y + size["equalise"]["w"] + 0.1, finger.right, clock_y + 0.15)
+    block.via("GatPoly", "Metal1", 0.0, clock_y)
+    block.box(METAL1, -0.25, clock_y - 0.105, 0.25, clock_y + 0.105)
+    block.via("Metal1", "Metal3", 0.0, clock_y)
+
     # The two sides are mirror images. Their node tracks and output crossings sit at two
     # heights, swapped between the sides, so every wire of one side has its twin on the other.
     # The crossings are 0.9 um apart because at minimum space they coupled the outputs by
@@ -1062,65 +849,28 @@ def latch(layout):
     sides = [Half(block, 1, ("outp_n", "outn_n", "dp"), pair_top + 0.35, middle + 0.45, middle - 0.45),
              Half(block, -1, ("outn_n", "outp_n", "dn"), pair_top + 0.8, middle - 0.45, middle + 0.45)]
     drains = {"dp": (pair_strips[1], pair_strips[5]), "dn": (-pair_strips[7], -pair_strips[3])}
-    for side in sides:
-        tap_left, tap_x = side.draw(size, levels, drains[side.node])
+    for side, strip in zip(sides, (equaliser[0], -equaliser[1])):
+        tap_left, tap_x, clock_x = side.draw(size, levels, drains[side.node], strip)
 
-    # The equaliser's clk_late device stands on the centre line as single-finger pieces one
-    # above the other, with equalise_p on the left strip and equalise_n on the right, so that
-    # the equaliser is a mirror image too. It is contacted above the top piece.
-    middle_device = size["equalise_late"]
-    piece = {"w": height(middle_device), "l": middle_device["l"], "ng": 1}
-    piece_width = active_width(block, "pmos", piece)
-    y = late_y
-    for index in range(middle_device["ng"]):
-        if index:
-            for x in (-0.255, 0.255):
-                block.box(METAL1, x - 0.08, y - 0.4, x + 0.08, y)
-            block.box(POLY, -0.065, y - 0.4, 0.065, y)
-        strips, _, _ = place(block, "pmos", piece, -piece_width / 2, y)
-        assert abs(strips[0] + 0.255) < 0.001 and abs(strips[1] - 0.255) < 0.001
-        y += height(middle_device) + 0.4
-    pieces_top = y - 0.4
-    block.box(POLY, -0.15, pieces_top + 0.1, 0.15, pieces_top + 0.55)
-    block.via("GatPoly", "Metal1", 0.0, pieces_top + 0.4)
-    pad(block, METAL1, 0.0, pieces_top + 0.4, 0.145, 0.18)
-    block.via("Metal1", "Metal4", 0.0, pieces_top + 0.4)
-    for spec in (METAL2, METAL3):
-        pad(block, spec, 0.0, pieces_top + 0.4, 0.38, 0.1)
-
-    # clk up the centre line on Metal3 to the clk gates' channel; clk_late over it on Metal4,
-    # from its inverter to the tails, the channel and the equaliser's middle device
-    clock_y = row_top + 0.4
-    late_clock_y = late_y - 0.4
+    # clock up the centre line, supply across the PMOS row
     block.box(METAL3, -0.1, clock_bar - 0.1, 0.1, clock_y + 0.1)
-    block.via("Metal2", "Metal3", 0.0, clock_y)
     label(block, METAL3, "clk", -0.1, pair_y, 0.1, pair_y + 0.5)
-    block.via("Metal3", "Metal4", 0.0, late_clock_y)
-    block.box(METAL4, -0.1, late_line - 0.1, 0.1, pieces_top + 0.5)
-    label(block, METAL2, "vdd", -0.1, levels["late_vdd"] - 0.1, 0.1, levels["late_vdd"] + 0.1)
-    well_top = max(levels["late_top"], pieces_top + 0.55) + 0.31
+    block.box(METAL2, clock_x - 0.145, clock_y - 0.1, -clock_x + 0.145, clock_y + 0.1)
+    block.box(METAL2, tap_x - 0.145, levels["vdd"] - 0.1, -tap_x + 0.145, levels["vdd"] + 0.1)
+    label(block, METAL2, "vdd", -0.1, levels["vdd"] - 0.1, 0.1, levels["vdd"] + 0.1)
+    well_top = clock_y + 0.3
     block.box(NWELL, tap_left - 0.4, pmos_y - 0.35, -tap_left + 0.4, well_top)
-    implant = tap_left + 1.0 + 0.62
-    block.box(PSD, implant, pmos_y - 0.3, -implant, well_top - 0.31)
 
-    # guard ring, the tail's sources and the generator's NMOS brought out to it on Metal2
+    # guard ring, the tail's sources brought out to it on Metal2
     ring_left = tap_left - 1.8
     ring_top = well_top + 1.4
     ring(block, ring_left, 0.0, -ring_left, ring_top)
     vss_track = tail_y + 0.5
-    for x in tail_strips[1::2]:
+    for x in tail_strips[0::2]:
         block.via("Metal1", "Metal2", x, vss_track)
-    generator_vss = delayed_clock(block, size, generator_pmos_top, generator_nmos_y, late_line,
-                                  clock_bar, clock_end, -tap_x)
-    for y in (vss_track, generator_vss):
-        for x in (ring_left + 0.4, -ring_left - 0.4):
-            block.via("Metal1", "Metal2", x, y)
-        block.box(METAL2, ring_left + 0.255, y - 0.1, -ring_left - 0.255, y + 0.1)
-
-    # supply risers from the top well's ties to the generator's
-    for x in (tap_x, -tap_x):
-        block.via("Metal1", "Metal3", x, levels["vdd"])
-        block.box(METAL3, x - 0.1, generator_pmos_top - 0.25, x + 0.1, levels["vdd"] + 0.1)
+    for x in (ring_left + 0.4, -ring_left - 0.4):
+        block.via("Metal1", "Metal2", x, vss_track)
+    block.box(METAL2, ring_left + 0.255, vss_track - 0.1, -ring_left - 0.255, vss_track + 0.1)
     label(block, METAL1, "vss", ring_left + 0.2, 1.0, ring_left + 0.6, 1.4)
     return block
 

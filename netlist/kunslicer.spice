@@ -1,9 +1,9 @@
 * kunslicer: offset-calibrated data slicer, top level
-.subckt kunslicer inp inn clk rate2g q qb ibias trim0 trim1 trim2 trim3 trim4 trim5 search vdd vss
+.subckt kunslicer inp inn clk q qb ibias trim0 trim1 trim2 trim3 trim4 trim5 search vdd vss
 
 xpreamp inp inn outp outn ibias nbias vdd vss kunslicer_preamp
 xtrim outp outn nbias trim0 trim1 trim2 trim3 trim4 trim5 search vdd vss kunslicer_trimdac
-xlatch outp outn clk rate2g latp_n latn_n vdd vss kunslicer_latch
+xlatch outp outn clk latp_n latn_n vdd vss kunslicer_latch
 xsr latp_n latn_n q qb vdd vss kunslicer_sr
 
 * wire loads, estimated from the planned floorplan
