@@ -22,7 +22,7 @@ latch and the DAC are delivered as SPICE netlists.
    :width: 45%
 
 The preamplifier (63.7 x 85.0 um, left) with its common-centroid input pair, and the latch
-(16.4 x 29.1 um, right), drawn by ``make layout`` and pictured by ``make layout-png``.
+(15.0 x 16.1 um, right), drawn by ``make layout`` and pictured by ``make layout-png``.
 
 Pins
 ----
@@ -40,11 +40,6 @@ Pins
    * - clk
      - in
      - sampling clock, rising edge decides; 1 GHz in use, 250 MHz during calibration
-   * - rate2g
-     - in
-     - static rate select, CMOS level: low at 1 GS/s and during calibration (the latch's
-       evaluation is stretched by a delayed clock), high at 2 GS/s (no stretch); change it only
-       while squelch is high or the clock is stopped
    * - q, qb
      - out
      - decision, q = 1 when inp - inn lies above the trip point; each drives one kit
@@ -132,22 +127,6 @@ Calibration sequence
    moves to its run position, which places the trip point within about half a step of zero.
 5. Switch clk to 1 GHz. clk_cal may keep running; the logic ignores decision until the next
    reset.
-
-Rate select
------------
-
-At 1 GS/s the clock's high phase (about 0.47 ns) is too short for the latch to decide an input
-within about 2 mV of its trip point at the slow corners, and an undecided latch leaves the SR
-latch in its last state. With rate2g low, a delayed copy of the clock (clk_late, from a NAND and
-an inverter on the pin, 118 ps after the pin's fall at typ and 185 ps at slow_cold) holds a
-second tail device on and the precharge off, so the evaluation lasts about 0.6 to 0.67 ns and
-the precharge gets the remaining 330 to 430 ps. The rising edge passes no gate, so the delay is
-unchanged. At 2 GS/s the low phase of 250 ps is all that the precharge gets, so rate2g must be
-high there, which holds clk_late low.
-
-rate2g is static. Set it before the clock is switched to its rate, and change it only while
-squelch is high or the clock is stopped, because a change within 150 ps of a falling clock edge
-gives a runt evaluation. During calibration (250 MHz) it is low.
 
 Start-up
 --------

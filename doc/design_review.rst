@@ -193,7 +193,7 @@ The whole specification stood built at this round (CI run of d22be4a). The analo
 logic and model, the documents and the run time were read again, with short runs of the
 reviewers' own copies at one corner, and the plan for the margin work was read against them.
 This round lists the findings that the evaluation window, the start-up bound and the shorter
-system bench address. R4.3, R4.5, R4.7, R4.8, R4.9, P3 and P4 (the calibration under noise, the
+system bench were to address; the evaluation window was tried and taken out again. R4.3, R4.5, R4.7, R4.8, R4.9, P3 and P4 (the calibration under noise, the
 temperature record, the logic's directed test, the model's window and parameter reader, the
 documents and the drawn macro) are open and come with that work.
 
@@ -211,21 +211,21 @@ documents and the drawn macro) are open and come with that work.
        hysteresis. At slow_cold samples sat at 0.95 to 1.25 mV after a 0 with 0.9 to 1.6 mV of
        hysteresis (core extracted), so one code of noise error would put a part near 2.1 mV.
      - residual margin
-     - The hysteresis is removed at its cause (R4.2). The calibration under noise and records
-       with noise and hysteresis together are open.
+     - Open. The hysteresis is not removed yet (R4.2). The calibration under noise and records
+       with noise and hysteresis together are later work.
      - the own hysteresis, trip_after_zero and trip_after_one rows at every corner and sample;
        the model's records are open.
    * - R4.2
      - At slow_cold the latch outputs were still linear in the input within about +-2 mV when
        the clock fell after 0.47 ns, so the SR latch kept its last state.
      - costs the residual margin
-     - A delayed copy of the clock (clk_late, 185 ps behind the pin's fall at slow_cold) holds a
-       second tail on and the series precharge off, so the latch evaluates for about 0.67 ns;
-       no gate on the rising edge, and a static pin rate2g holds it off at 2 GS/s. Chosen over
-       a double-tail latch on a recorded comparison (doc/margins.rst, "Evaluation window").
-     - the own hysteresis row at every corner and sample with the core extracted, the delay
-       row at every corner, the latch's own configuration with its redrawn layout; the delay
-       at 2 mV at slow_cold recorded in doc/margins.rst.
+     - Open. A delayed copy of the clock (185 ps behind the pin's fall at slow_cold) held a
+       second tail on and a series precharge off, chosen over a double-tail latch on a recorded
+       comparison (doc/margins.rst). It gave 0.1 to 0.3 mV at slow_cold but -0.2 to -0.5 mV at
+       the hot corners and a residual of 1.55 mV at slow_hot_lowres (CI run of 81d9b06, core
+       extracted), so it was taken out (doc/failures.rst, eighth attempt).
+     - the own hysteresis row at every corner and sample, pending at slow_cold; residual_offset,
+       trip_after_zero and trip_after_one.
    * - R4.4
      - ibias stepped on at slow_cold: the DAC's full scale reaches 94% only at 230 ns, and the
        search ends 224 ns after reset, so upper bits are decided on a DAC far from its weight.
@@ -246,9 +246,11 @@ documents and the drawn macro) are open and come with that work.
      - A clock shaper as a two-stage OR on the pin costs 85 ps at slow_cold on the rising edge
        (116 ps with kit cells), a delay of about 471 ps.
      - blocks delay
-     - No gate on the rising edge: the pin drives the first tail and the node-side precharge
-       devices directly, and only the stretch passes the NAND and inverter.
-     - the delay row at every corner with the stretch.
+     - The stretched latch put no gate on the rising edge: the pin drove the first tail and the
+       node-side precharge devices directly, and only the stretch passed a NAND and an inverter.
+       Its delay was 367.7 ps at worst with the core extracted (CI run of 81d9b06). The stretch
+       is not in the design now (R4.2).
+     - the delay row at every corner.
    * - P2
      - CI took 154.8 CPU-minutes on one machine and 308 on a slower one; on a 2-core machine of
        the slower kind that is about 154 minutes against CI's 120. The system bench was 71% of it.

@@ -801,12 +801,44 @@ table is in doc/margins.rst.
 Evaluation window: q no longer follows at 2 GS/s and slow_hot
 -------------------------------------------------------------
 
-Open. With rate2g high the latch is a plain StrongARM again, but its outputs now carry the
-wider series precharge and equaliser. In ``signoff sim signoff/kunslicer.toml delay2g
+Not mended before the stretch was taken out (next section). With rate2g high the latch was a
+plain StrongARM again, but its outputs carried the wider series precharge and equaliser. In ``signoff sim signoff/kunslicer.toml delay2g
 --schematic --corner slow_hot`` on ad5bcca the outputs are still 190 mV apart when the clock
 falls, and q does not follow the input (the first cut, e97050f, gave 345.1 ps there). The
 stretch row delay_2g is held at typ, where it gives 196.0 ps on the schematic, so no row fails.
 The datasheet states 2 GS/s at the typical corner only.
+
+Evaluation window stretched by a delayed clock (eighth hysteresis attempt, not kept)
+-------------------------------------------------------------------------------------
+
+The latch with the delayed clock (doc/margins.rst, "Evaluation window (tried, not kept)") was
+drawn, passed its own configuration (SIGNOFF PASS on cc9347e) and went into the whole slicer. In
+the CI run of 81d9b06 on a clean clone (core extracted; stopped once its specification
+report was written) the system bench gave:
+
+===============  ===================  ======================
+Corner           Hysteresis (mV)      Residual offset (mV)
+===============  ===================  ======================
+typ              -0.1                 -0.15 to 0.75
+slow_cold        0.1 to 0.3           -0.25 to 0.95
+slow_hot         -0.4 to -0.2         -0.55 to 1.05
+fast_cold        -0.1 to 0.1          -0.15 to 0.85
+slow_hot_lowres  -0.5 to -0.2         -0.65 to 1.55
+===============  ===================  ======================
+
+slow_cold was mended (0.9 to 1.6 mV before), but the hot corners moved the other way, and
+slow_hot_lowres sample 6 tripped at 1.25 mV after a 0 and 1.55 mV after a 1, past the
+specification's 1.5 mV. The schematic's hysteresis bench had shown only -0.1 mV there; with the
+latch extracted the precharge, now two PMOS in series for about 335 ps at 85 C, no longer clears
+the last decision, and its mismatch moves the 1 GS/s trip point away from the one found at
+250 MHz. Two of the 30 runs (typ sample 5 and slow_hot sample 4) also stopped with "Timestep too
+small" at trtol 28, which is why the system bench now uses 10 outside its counted comparisons
+and staircases. The delay row was met with 367.7 ps at worst.
+
+The latch, its layout, its planted fault and the top went back to their state before the
+stretch (commit 8000d80), since a row once met, residual_offset, may not fail. A stretch that
+keeps the precharge as one device at the hot corners, or a delayed clock that tracks
+temperature, was not tried. The hysteresis row stays open at slow_cold.
 
 Drawn latch with the delayed clock: joins and small rule faults
 ---------------------------------------------------------------

@@ -23,26 +23,19 @@ pull-down of q is gated by the inverter of the other side, and the pull-up of q 
 inverter. q therefore rises one stage later than it falls, and the drivers are sized to make up
 for that stage.
 
-Latch devices (kunslicer_latch), with the delayed clock of the next section:
+Latch devices (kunslicer_latch):
 
-=====================  ==============================  ======  ======  ==  =================
-Device                 Role                            W (um)  L (um)  ng  Finger width (um)
-=====================  ==============================  ======  ======  ==  =================
-XMtail                 clocked tail                    12      0.13    6   2
-XMtail_late            tail held by clk_late           12      0.13    6   2
-XM1, XM2               input pair                      6       0.13    4   1.5
-XM3, XM4               cross-coupled NMOS              3       0.18    2   1.5
-XM5, XM6               cross-coupled PMOS              0.8     0.13    2   0.4
-XM7, XM8               output precharge, clk           4       0.13    2   2
-XM7_late, XM8_late     output precharge, clk_late      8       0.13    4   2
-XM9, XM10              internal precharge, clk         1.6     0.13    2   0.8
-XM9_late, XM10_late    internal precharge, clk_late    3.2     0.13    2   1.6
-XM11, XM12             equaliser, clk                  2       0.13    2   1
-XM11_late              equaliser, clk_late             3       0.13    2   1.5
-XMrate_p, XMrate_n     rate2g inverter                 0.3     0.13    1   0.3
-XMnand_*               clk and rate1g NAND             0.3-1   0.13    1
-XMlate_p, XMlate_n     clk_late driver                 3/6     0.13    2   1.5/3
-=====================  ==============================  ======  ======  ==  =================
+=========  ==================  ======  ======  ==  =================
+Device     Role                W (um)  L (um)  ng  Finger width (um)
+=========  ==================  ======  ======  ==  =================
+XMtail     clocked tail        12      0.13    6   2
+XM1, XM2   input pair          6       0.13    4   1.5
+XM3, XM4   cross-coupled NMOS  3       0.18    2   1.5
+XM5, XM6   cross-coupled PMOS  0.8     0.13    2   0.4
+XM7, XM8   output precharge    1       0.13    1   1
+XM9, XM10  internal precharge  0.6     0.13    1   0.6
+XM11       equaliser           1.2     0.13    1   1.2
+=========  ==================  ======  ======  ==  =================
 
 SR latch devices (kunslicer_sr):
 
@@ -56,22 +49,27 @@ XMqn, XMbn                   q and qb pull-down      1.2      0.13     1
 XMkqp, XMkbp / XMkqn, XMkbn  keepers                 0.3/0.3  0.13     1
 ===========================  ======================  =======  =======  ====
 
-Evaluation window
------------------
+Evaluation window (tried, not kept)
+-----------------------------------
 
 At 1 GS/s the clock is high for about 0.47 ns. At slow_cold (ss, 1.08 V, -20 C) the latch
-outputs were still linear in the input within about +-2 mV when the clock fell, the SR latch then
-kept its last state, and the trip point moved by 0.9 to 1.6 mV with the last decision. The latch
-now evaluates for longer without any gate between the clk pin and the tail on the rising edge.
-A NAND of clk and rate1g (the inverse of the static pin rate2g) and a strong inverter make
+outputs are still linear in the input within about +-2 mV when the clock falls, the SR latch then
+keeps its last state, and the trip point moves by 0.9 to 1.6 mV with the last decision. We tried
+a latch that evaluates for longer without any gate between the clk pin and the tail on the
+rising edge (commits ad5bcca to fd4896f, merged in 9f78836). It mended slow_cold but moved the
+hysteresis of the hot corners the other way, and it was taken out again (doc/failures.rst,
+"Evaluation window stretched by a delayed clock"). This section records the design and its
+runs.
+
+A NAND of clk and rate1g (the inverse of a static pin rate2g) and a strong inverter made
 clk_late, a copy of the clock delayed by 118 ps at typ and 185 ps at slow_cold on its fall.
-clk_late drives a second tail device (XMtail_late) in parallel with the clocked tail, and the
-vdd-side device of every precharge pair, which is now two PMOS in series with the clk device at
-the node. The equaliser is three PMOS in series (clk, clk_late, clk), since a single clk device
-would short the outputs during the stretch. The evaluation thus lasts until clk_late falls,
-about 0.61 ns at typ and 0.67 ns at slow_cold, and the precharge gets the remaining 330 to
-430 ps. With rate2g high clk_late stays low and the latch is a plain StrongARM again, for the
-250 ps low phase at 2 GS/s.
+clk_late drove a second tail device (XMtail_late) in parallel with the clocked tail, and the
+vdd-side device of every precharge pair, which became two PMOS in series with the clk device at
+the node. The equaliser was three PMOS in series (clk, clk_late, clk), since a single clk device
+would short the outputs during the stretch. The evaluation lasted until clk_late fell, about
+0.61 ns at typ and 0.67 ns at slow_cold, and the precharge got the remaining 330 to 430 ps. With
+rate2g high clk_late stayed low and the latch was a plain StrongARM again, for the 250 ps low
+phase at 2 GS/s.
 
 We compared this with a double-tail latch, whose regeneration does not rely on PMOS below
 threshold, each with its whole clock path from the harness's sg13g2_buf_4, on the schematic.
@@ -90,11 +88,11 @@ double-tail (copy)              0.605 mV    251.9 ps  554.4 ps   470.1 ps  163.7
 
 The double-tail's second stage sits with both devices near threshold behind its PMOS tail at
 1.08 V and -20 C, so it regenerates no faster than the StrongARM there, and it misses the delay
-row. The delayed clock was taken. Commands:
+row. The delayed clock was the one drawn and run in the whole slicer. Commands:
 ``signoff sim signoff/kunslicer.toml delay hysteresis --schematic --corner
 typ,slow_cold,slow_hot,fast_cold,slow_hot_lowres --samples 0`` on each commit or copy.
 
-On ad5bcca (schematic, the same commands with kickback and cin, and the hysteresis bench with
+The stretched latch on ad5bcca (schematic, the same commands with kickback and cin, and the hysteresis bench with
 ``--samples 3`` at slow_cold):
 
 ===============  ==========  ==========  =========  ========  ===================  ============
@@ -120,13 +118,14 @@ At 250 MHz the high phase is 2 ns, so the stretch plays no part in the calibrati
 the hysteresis bench clocked at 250 MHz gave 0 mV at slow_cold and slow_hot and a slow_cold trip
 point of 0.210 mV, against 0.190 mV without the stretch.
 
-The drawn latch with its delayed clock is described in doc/layout.rst. Its figures in the whole
-slicer, with the core extracted, are in the README.
+The latch with its delayed clock was drawn (16.4 x 29.1 um), and its own configuration ended
+SIGNOFF PASS on cc9347e, with 370.8 ps at slow_cold and 371.2 ps at slow_hot_lowres. In the whole
+slicer with the core extracted (CI run of 81d9b06) the system bench gave 0.1 to 0.3 mV of
+hysteresis at slow_cold, but -0.2 to -0.5 mV at slow_hot and slow_hot_lowres, and a residual
+offset of 1.55 mV at slow_hot_lowres sample 6, past the specification's 1.5 mV.
 
 Delay, power and kickback
 -------------------------
-
-The figures in this section and the next two are from the latch before the stretch.
 
 Delay is from the clock edge to q, 50% to 50%, at 5 mV and 1 GS/s, the worse of both edges.
 The figures come from

@@ -4,9 +4,7 @@ kunslicer is an offset-calibrated data slicer for the decision point of an optic
 receiver, on IHP SG13G2 (sg13_lv devices, 1.2 V). It decides a 5 mV differential input within
 450 ps at 1 GS/s and holds its input offset to 1.5 mV after a start-up calibration. A cascode
 preamplifier gives the input gain and keeps the latch's kickback off the limiting amplifier in
-front of it; a StrongARM latch regenerates on the rising clock edge, and at 1 GS/s a delayed copy of the clock
-holds its evaluation on for about 0.6 ns, so that a small input is decided before the precharge;
-an SR latch holds the
+front of it; a StrongARM latch regenerates on the rising clock edge; an SR latch holds the
 decision for the receiver's first flip-flop, and loads each latch output with one inverter that
 is reset low in every precharge, so that the latch sees the same load whatever the SR latch
 holds; a 6-bit current-steering DAC at the preamplifier outputs cancels the offset. Its code is
