@@ -187,9 +187,9 @@ within 0.1% at every corner (S), which moves a trip point by less than a twentie
 A whole calibration at the minimum time was run as well. ``make startup-system`` runs the
 system bench at slow_cold without mismatch twice, once from an operating point with the bias on
 and once with ibias off at the operating point, stepped on at 9 ns and rst_n released at 409 ns
-(bench/system_startup.sp). On commit 116c798 (preamplifier and latch extracted, SR latch and DAC
-schematic) both runs ended on code 31 with trip points of 0.75 mV after a 0 and 0.45 mV after a
-1, and PRBS-7 without error; nbias at the release lay 0.024% below its final value.
+(bench/system_startup.sp). On commit fa5a48e (preamplifier and latch extracted, SR latch and DAC
+schematic) both runs ended on code 30 with trip points of 0.45 mV after a 0 and -0.75 mV after
+a 1, and PRBS-7 without error; nbias at the release lay 0.019% below its final value.
 
 The bench (bench/startup.sp) starts from the operating point with ibias off, turns the 50 uA
 on with a 1 ns edge, and reads nbias and the current that the DAC returns to ground. Its

@@ -600,10 +600,12 @@ the slowest crossing, ss with resistors bcs at -20 C, keeps 33 ps (7%) under the
 It is slower than any locked corner (388.5 ps at slow_cold in the same state of the design)
 and is not one of them, so it is held here and not in CI.
 
-With the delayed clock in the latch and the shorter system bench, ``make crossings JOBS=3`` ran
-again on commit 81d9b06 (preamplifier and latch extracted, SR latch and DAC schematic; delay
-without mismatch, trim and system with 2 samples). Every binding row was met at every crossing,
-and the own hysteresis row too, with 0.3 mV at ss_lowres_cold against 1.1 to 1.4 mV before.
+With the latch's evaluation stretched by a delayed clock (an attempt that was later taken out,
+doc/failures.rst) and the shorter system bench, ``make crossings JOBS=3`` ran again on commit
+81d9b06 (preamplifier and latch extracted, SR latch and DAC schematic; delay without mismatch,
+trim and system with 2 samples). Every binding row was met at every crossing, and the own
+hysteresis row too, with 0.3 mV at ss_lowres_cold against 1.1 to 1.4 mV before. The crossings
+do not include the locked corners slow_hot and slow_hot_lowres, where that latch failed.
 repeat_changes was 0 in all 16 trim runs, and done rose at 230.03 ns in every system run.
 Mismatch samples are drawn afresh for a netlist with more devices, so the trim codes of a sample
 are not comparable with the table above.
@@ -676,5 +678,5 @@ are not comparable with the table above.
      - 0
      - 24 to 30
 
-The slowest crossing, ss with resistors bcs at -20 C, now keeps 65 ps (14%) under the delay limit
-and 20 ps under the 405 ps that the margin work aims at.
+With that latch the slowest crossing, ss with resistors bcs at -20 C, kept 65 ps (14%) under the
+delay limit.
