@@ -680,3 +680,13 @@ are not comparable with the table above.
 
 With that latch the slowest crossing, ss with resistors bcs at -20 C, kept 65 ps (14%) under the
 delay limit.
+
+With the latch back to its drawn state and the shorter system bench (trtol 10 outside the
+counted comparisons and the staircases), ``make crossings JOBS=3`` ran once more on commit
+fa5a48e. The delay and trim figures are those of the first table to the digits shown (417.2 ps
+at ss_lowres_cold, reach 23.4 to 32.9 mV, repeat_changes 0 in all 16 trim runs), and the trim
+codes of every crossing are the same ranges as there. The residual offset lay within -0.65 to
+0.85 mV (-0.65 to 0.85 mV at ss_lowres_cold, -0.25 to 0.75 mV at ss_cold_high, the others within
+-0.35 to 0.55 mV), PRBS-7 had no error, and the hysteresis was -0.1 to 0 mV at every crossing but
+ss_lowres_cold, where it was 1.2 to 1.4 mV, the open item, so make exits non-zero there as
+before.
