@@ -38,33 +38,27 @@ Three kinds of figure, each at the row's worst corner:
 - **Schematic**: every block from its netlist with the estimated wire loads, from
   `signoff sim signoff/kunslicer.toml system trim delay delay2g kickback cin noise bandwidth
   --schematic -j 8` on commit a539242 (not a sign-off run; the trim figures come from the trim
-  bench of that commit, which searched the same codes in wider windows).
+  bench of that commit, which searched the same codes in wider windows, and the system figures
+  from the system bench of that commit).
 - **Core extracted**: the preamplifier and the latch extracted from their layouts (capacitance),
-  the SR latch and the DAC schematic, from `signoff run signoff/kunslicer.toml` in the CI run
-  named below. signoff labels these rows "on the schematic", since the SR latch, the DAC and the
-  kit's cells stay SPICE; no figure here is fully extracted.
+  the SR latch and the DAC schematic, from `signoff run signoff/kunslicer.toml` in the CI run of
+  3c80db3, and for the system bench's rows and the start-up row in the CI run of fa5a48e on two
+  cores (below). The circuits of the two commits are the same; fa5a48e runs a shorter system
+  bench and adds the start-up bench. signoff labels these rows "on the schematic", since the SR
+  latch, the DAC and the kit's cells stay SPICE; no figure here is fully extracted.
 - **Model**: the real-number model at the parameter sets that the model bench fitted to the
-  core-extracted runs, in the same CI run, and the records of `make model-records`
+  core-extracted runs, in the CI run of 3c80db3, and the records of `make model-records`
   (doc/model_records.rst).
-
-The CI run: `.ci/run` on a clean clone of commit 3c80db3 with ../shared beside it, CI=true and
-an empty HOME, on 2026-12-25. It exited 0 after 28 min 7 s of wall time on 8 cores, with 154.8
-CPU-minutes of user time (9290 s, from /usr/bin/time -v). In it, signoff/kunslicer.toml took
-1655 s and ended SIGNOFF OPEN (the hysteresis row alone fails, and it is pending), with its
-three planted faults caught; signoff/kunslicer_latch.toml (86 s) and
-signoff/kunslicer_preamp.toml (22 s) each ended SIGNOFF PASS; make test passed 75 Python tests
-and 20 vote-window cases, and make rulecheck passed. The commits after 3c80db3 change only
-documents and the reason text of the hysteresis row in signoff/pending. On a machine with 2
-cores the wall time would be about the CPU time over 2, near 80 minutes; that was not run.
 
 Rows with mismatch give the range of the samples, or the sigma where the row takes a sigma.
 
 | Row | Limit | Schematic, worst | Core extracted, typ / worst | Model |
 |---|---|---|---|---|
 | function_typ, function: PRBS-7 errors after calibration, 6 samples | 0 | 0 | 0 / 0 | |
-| residual_offset, 6 samples | +-1.5 mV | -0.85 mV, slow_cold | -0.25 to 0.55 / 1.25 mV, slow_cold | 0.33 mV worst of one calibration a corner; -1.35 to 1.46 mV over 1000 seeds a corner with noise |
-| trip_after_zero, trip_after_one (own), 6 samples | +-1.5 mV | -0.85 mV, slow_cold | -0.25 to 0.55 / 1.25 mV, slow_cold | |
+| residual_offset, 6 samples | +-1.5 mV | -0.85 mV, slow_cold | -0.15 to 0.55 / 1.25 mV, slow_cold | 0.33 mV worst of one calibration a corner; -1.35 to 1.46 mV over 1000 seeds a corner with noise |
+| trip_after_zero, trip_after_one (own), 6 samples | +-1.5 mV | -0.85 mV, slow_cold | -0.15 to 0.55 / 1.25 mV, slow_cold | |
 | hysteresis (own), 6 samples | +-0.5 mV | 0.9 mV, slow_cold: **missed** | -0.1 to 0 / 1.6 mV, slow_cold: **missed**, pending | |
+| startup (own): DAC bias within 1% after ibias steps on | 400 ns | 313 ns, slow_hot_lowres | 261 / 329 ns, slow_hot_lowres | |
 | trim_range, 12 samples | at least 15 mV | 21.83 mV, slow_cold | 27.68 to 32.18 / 21.80 mV, slow_cold | 25.85 mV, slow_cold, no mismatch |
 | trim_sigmas, 12 samples | at most 0.25 | 0.156, slow_cold | 0.127 / 0.139, slow_hot_lowres | |
 | offset_sigma (reported), 12 samples | | 4.63 mV, slow_hot_lowres | 3.83 / 4.27 mV, slow_hot_lowres | |
@@ -76,7 +70,12 @@ Rows with mismatch give the range of the samples, or the sigma where the row tak
 | delay_2g (stretch), typ | 250 ps | 187.6 ps | 201.7 ps | |
 | noise (stretch), estimate from .noise | 0.8 mV rms | 0.701 mV, slow_hot_lowres | 0.498 / 0.621 mV, slow_hot_lowres | the same estimate, as its noise sigma |
 
-The calibration logic, in the same CI run: its self-checking bench around the model
+The start-up row's schematic and core-extracted figures come from `signoff sim
+signoff/kunslicer.toml startup --corner typ,slow_cold,slow_hot,fast_cold,slow_hot_lowres
+--samples 0 -j 2` on commit b9bfa49 (with `--schematic` for the first); the datasheet gives the
+whole table.
+
+The calibration logic, in the CI run of 3c80db3: its self-checking bench around the model
 (logic_bench) found 0 failures in 260 cases; the reset test in Icarus (logic_reset) found 0
 unknown output bits, and 0 wrong values or late done (logic_reset_sequence, own); the stock
 OpenROAD flow at 250 MHz left 0.563 ns of setup slack at the slow corner (with the kit's maximum
@@ -84,9 +83,30 @@ extraction rules) and 0.103 ns of hold slack at the fast corner, both with a 5% 
 routing violations.
 
 repeat_changes, the trim bench's check that a sample keeps its mismatch across its runs, was 0
-in all 60 trim runs of the CI run. The drawn blocks' own configurations, with one row each at the
-five corners: delay with the latch extracted, at most 392.7 ps (slow_cold); cin with the
-preamplifier extracted, at most 35.22 fF (fast_cold). Both cells are DRC clean and LVS matched.
+in all 60 trim runs of the CI run of 3c80db3. The drawn blocks' own configurations, with one row
+each at the five corners: delay with the latch extracted, at most 392.7 ps (slow_cold); cin with
+the preamplifier extracted, at most 35.22 fF (fast_cold). Both cells are DRC clean and LVS
+matched.
+
+### Run time
+
+CI must fit a machine of 2 cores. `.ci/run` ran on clean clones, each with a read-only copy of
+../shared beside it, CI=true and an empty HOME, side by side on one 8-core machine on
+2026-12-25: commit fa5a48e pinned to two cores (`taskset -c 0,1 .ci/run`) and the reference
+commit d22be4a pinned to two others. Times are from /usr/bin/time -v.
+
+| Commit | Cores | Wall time | User time | Exit |
+|---|---|---|---|---|
+| d22be4a (reference) | 2 | 82 min 49 s | 9789 s (163.2 CPU-minutes) | 1 (only its lock check: the three limits files locked after it are not in it) |
+| fa5a48e | 2 | FINAL_WALL | FINAL_USER | FINAL_EXIT |
+
+The budget is 60% of the reference's user time, 5873 s. The system bench carries most of the
+saving: side by side, `signoff sim signoff/kunslicer.toml system --corner typ --samples 2 -j 2`
+took 163.5 CPU-seconds on commit 3be6b7f against 436.3 on d22be4a (62.5% less), and 160.3
+against 403.8 at slow_cold (60.3% less), with the same trim codes and the trip points within one
+staircase step (doc/failures.rst, "System bench too slow for CI"). Its steps outside the counted
+comparisons and the staircases were tightened after that measurement (trtol 10 in place of 28).
+An earlier CI run of 3c80db3 on 8 cores took 28 min 7 s of wall time and 9290 s of user time.
 
 ## Status
 
@@ -100,11 +120,22 @@ latch's configuration).
 Open, and listed in signoff/pending:
 
 - the project's own hysteresis row at slow_cold (0.9 to 1.6 mV with the core extracted, against
-  +-0.5 mV), after seven recorded attempts (doc/failures.rst); the residual offset rows hold
-  there with 1.25 mV at worst;
+  +-0.5 mV), after eight recorded attempts (doc/failures.rst); the residual offset rows hold
+  there with 1.25 mV at worst. The eighth, a latch whose evaluation a delayed clock stretches,
+  mended slow_cold but gave -0.2 to -0.5 mV at the hot corners and a residual offset of 1.55 mV
+  at slow_hot_lowres (CI run of 81d9b06), so it was taken out again (doc/margins.rst);
 - the preamplifier's bandwidth budget of the plan (1.13 GHz at slow_cold with the core
   extracted, against 1.5 GHz); no row holds it, three recorded attempts each slowed the decision,
-  and the delay row is met.
+  and the delay row is met;
+- parts not built yet: the SR latch, the DAC and the top drawn with their configurations (the
+  locked limits kunslicer_sr, kunslicer_trimdac and kunslicer_macro are copied and wait for
+  them), the calibration under noise (sequential votes and the logic's directed vote test), the
+  model's hysteresis window and its row, the temperature record, and the second slicer for
+  edge sampling.
+
+The search needs a settled DAC bias: the datasheet asks for ibias to be on at least 400 ns
+before rst_n is released, the own row startup holds the settling time to that, and
+`make startup-system` ran a whole calibration at that minimum time (datasheet, Start-up).
 
 Only SIGNOFF PASS is signed off; kunslicer.toml ends SIGNOFF OPEN, so the slicer as a whole is
 not signed off.
