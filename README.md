@@ -98,9 +98,17 @@ commit d22be4a pinned to two others. Times are from /usr/bin/time -v.
 | Commit | Cores | Wall time | User time | Exit |
 |---|---|---|---|---|
 | d22be4a (reference) | 2 | 82 min 49 s | 9789 s (163.2 CPU-minutes) | 1 (only its lock check: the three limits files locked after it are not in it) |
-| fa5a48e | 2 | FINAL_WALL | FINAL_USER | FINAL_EXIT |
+| fa5a48e | 2 | 52 min 6 s | 6114 s (101.9 CPU-minutes) | 0 |
 
-The budget is 60% of the reference's user time, 5873 s. The system bench carries most of the
+The run of fa5a48e ended SIGNOFF OPEN on kunslicer.toml (3089 s; only the pending hysteresis
+row fails; lock passed; three planted faults caught) and SIGNOFF PASS on kunslicer_latch.toml
+(188 s) and kunslicer_preamp.toml (55 s); make test passed 100 Python tests and 20 vote-window
+cases, and make rulecheck passed. The budget is 60% of the reference's user time, 5873 s, and
+this run took 62.5%: **missed** by 241 s. The two runs overlapped for their first 22 minutes of
+fa5a48e's run only, so the comparison is not strictly side by side. The trim bench (60 runs of
+about 40 CPU-seconds) is the next place to cut: a copy with a 20 ps largest step took 76.2
+against 94.2 CPU-seconds for two samples at typ, with every figure within 40 uV, but it was not
+taken into a CI run. The system bench carries most of the
 saving: side by side, `signoff sim signoff/kunslicer.toml system --corner typ --samples 2 -j 2`
 took 163.5 CPU-seconds on commit 3be6b7f against 436.3 on d22be4a (62.5% less), and 160.3
 against 403.8 at slow_cold (60.3% less), with the same trim codes and the trip points within one
