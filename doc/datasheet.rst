@@ -421,7 +421,7 @@ Known limits
 - The hysteresis between the trip point after a 0 and after a 1 reaches 1.6 mV at slow_cold
   (own row, missed and listed as pending).
 - The preamplifier's -3 dB bandwidth with its loads is 1.38 GHz on the schematic and 1.13 GHz
-  with the core extracted at slow_cold, against the plan's 1.5 GHz. No row holds it, and the
+  with the core extracted at slow_cold, against the design's own budget of 1.5 GHz. No row holds it, and the
   delay row is met at every corner.
 - The trim DAC's bit weights in the model carry no mismatch. A link simulation that needs the
   DAC's own mismatch must add it.

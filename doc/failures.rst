@@ -119,7 +119,7 @@ after a 1 that differ by -0.8 to -1.1 mV at fast_cold and by 1.0 to 1.4 mV at sl
 whole ``signoff run``, before the equaliser). The equaliser did not change it in copied runs of
 the worst samples (-0.9 and 1.7 mV), so it is not precharge memory. The likely cause is the SR
 latch's gate load on the latch outputs, which depends on the state that it holds; that is not
-shown yet. The CI run named in the README, with the equaliser, gave 1.0 to 1.7 mV at slow_cold
+shown yet. The CI run of b430fc3, with the equaliser, gave 1.0 to 1.7 mV at slow_cold
 and -1.0 to -0.8 mV at fast_cold. Not fixed; the residual offset rows still pass, with 1.35 mV
 as the worst sample, at fast_cold. The cause was shown later, and the state-dependent part
 removed, in "Hysteresis came from the SR latch, in two ways" below.
@@ -712,8 +712,8 @@ in place of 54 (``signoff sim signoff/kunslicer.toml trim --corner typ --samples
 A first try of the repeat check wrote ``let above = high_side > low_side``, which ngspice's
 control language reads as a redirection into a file named low_side; it now uses ``gt``.
 
-Preamplifier bandwidth below the plan's budget
-----------------------------------------------
+Preamplifier bandwidth below the design's budget
+------------------------------------------------
 
 The plan budgets at least 1.5 GHz of -3 dB bandwidth at slow_cold for the preamplifier with the
 latch and the DAC as its load. The bandwidth bench gives 1.38 GHz on the schematic and 1.13 GHz

@@ -180,7 +180,7 @@ extracted rows, at each corner:
      - 373.6
      - at most 450
 
-The figures come from the CI run named in the README (commit 584fdd3), where .ci/run runs
+The figures come from the CI run of 584fdd3, where .ci/run runs
 ``signoff run signoff/kunslicer_preamp.toml -j 1`` and ``signoff run
 signoff/kunslicer_latch.toml -j 1`` after ``make layout``, since signoff does not build the
 layout. In these configurations the one drawn cell is extracted and the other blocks are

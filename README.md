@@ -132,7 +132,7 @@ Open, and listed in signoff/pending:
   there with 1.25 mV at worst. The eighth, a latch whose evaluation a delayed clock stretches,
   mended slow_cold but gave -0.2 to -0.5 mV at the hot corners and a residual offset of 1.55 mV
   at slow_hot_lowres (CI run of 81d9b06), so it was taken out again (doc/margins.rst);
-- the preamplifier's bandwidth budget of the plan (1.13 GHz at slow_cold with the core
+- the design's own preamplifier bandwidth budget (1.13 GHz at slow_cold with the core
   extracted, against 1.5 GHz); no row holds it, three recorded attempts each slowed the decision,
   and the delay row is met;
 - parts not built yet: the SR latch, the DAC and the top drawn with their configurations (the
