@@ -715,7 +715,7 @@ control language reads as a redirection into a file named low_side; it now uses 
 Preamplifier bandwidth below the design's budget
 ------------------------------------------------
 
-The plan budgets at least 1.5 GHz of -3 dB bandwidth at slow_cold for the preamplifier with the
+The design budgets at least 1.5 GHz of -3 dB bandwidth at slow_cold for the preamplifier with the
 latch and the DAC as its load. The bandwidth bench gives 1.38 GHz on the schematic and 1.13 GHz
 with the preamplifier and latch extracted (commit 0d9fc83), since the latch's input pair was
 widened to make the delay row at the slow corners. The output pole is the load resistor against
