@@ -140,3 +140,12 @@ def test_committed_startup_files_match_generator(tmp_path):
     stim = ROOT / "bench" / "stim"
     assert (tmp_path / "system_startup.inc").read_text() == (stim / "system_startup.inc").read_text()
     assert json.loads((stim / "system_startup.json").read_text()) == schedule
+
+
+def test_startup_deck_reads_nbias_at_the_release():
+    schedule, _ = stimulus.build_startup()
+    text = (ROOT / "bench" / "system_startup.sp").read_text()
+    release = re.search(r"nbias_at_release find v\(xdut\.nbias\) at=([0-9.]+)n", text)
+    final = re.search(r"nbias_final find v\(xdut\.nbias\) at=([0-9.]+)n", text)
+    assert release and float(release.group(1)) == schedule["reset_release_ns"]
+    assert final and schedule["edges_ns"][-1] < float(final.group(1)) < schedule["stop_ns"]
