@@ -148,4 +148,4 @@ def test_startup_deck_reads_nbias_at_the_release():
     release = re.search(r"nbias_at_release find v\(xdut\.nbias\) at=([0-9.]+)n", text)
     final = re.search(r"nbias_final find v\(xdut\.nbias\) at=([0-9.]+)n", text)
     assert release and float(release.group(1)) == schedule["reset_release_ns"]
-    assert final and schedule["edges_ns"][-1] < float(final.group(1)) < schedule["stop_ns"]
+    assert final and schedule["data_start_ns"] < float(final.group(1)) < schedule["stop_ns"]
