@@ -104,7 +104,9 @@ The run of fa5a48e ended SIGNOFF OPEN on kunslicer.toml (3089 s; only the pendin
 row fails; lock passed; three planted faults caught) and SIGNOFF PASS on kunslicer_latch.toml
 (188 s) and kunslicer_preamp.toml (55 s); make test passed 100 Python tests and 20 vote-window
 cases, and make rulecheck passed. The budget is 60% of the reference's user time, 5873 s, and
-this run took 62.5%: **missed** by 241 s. The two runs overlapped for the first 24 minutes of
+this run took 62.5%: **missed** by 241 s. The commits after fa5a48e change documents, the reason texts of
+signoff/pending and two tests of bench/stimulus.py only; a whole run on 8 cores of the final
+commit was started and had not finished when this README was written. The two runs overlapped for the first 24 minutes of
 fa5a48e's run only, so the comparison is not strictly side by side. The trim bench (60 runs of
 about 40 CPU-seconds) is the next place to cut: a copy with a 20 ps largest step took 76.2
 against 94.2 CPU-seconds for two samples at typ, with every figure within 40 uV, but it was not
