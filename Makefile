@@ -17,7 +17,7 @@ CAL_TB_DIR := $(RTL_BUILD)/tb
 CAL_TB_BIN := $(CAL_TB_DIR)/Vkunslicer_cal_tb
 
 .PHONY: all cosim lint-rtl test-rtl clean-rtl test test-py system stimulus layout layout-png rulecheck doubled-loads \
-	headroom crossings flow model-params cascode-note model-records plots startup-system
+	headroom crossings flow model-params cascode-note model-records plots startup-system system-reference
 
 all: cosim layout
 
@@ -127,6 +127,24 @@ crossings: cosim layout
 		--out $(CROSSING_LOGS)/trim 2>&1 | tee $(CROSSING_LOGS)/trim.log
 	$(SIGNOFF) sim $(CROSSINGS) system --corner $(CROSSING_LIST) --samples 2 $(SIM_FLAGS) -j $(JOBS) \
 		--out $(CROSSING_LOGS)/system 2>&1 | tee $(CROSSING_LOGS)/system.log
+
+# The system bench against its tight deck (gear, reltol 1e-4, trtol 1), outside CI.
+# signoff sim exits 1 while the hysteresis row is open at slow_cold, so its status is left to
+# the script, which fails on any run without figures. Old runs are removed first, so that a
+# signoff that stops early leaves nothing to compare.
+REFERENCE         := $(BUILD)/system-reference
+REFERENCE_CORNERS := typ,slow_cold,slow_hot,fast_cold,slow_hot_lowres
+REFERENCE_SAMPLES := 2
+
+system-reference: cosim layout
+	mkdir -p $(REFERENCE)
+	for bench in system system_tight; do \
+		rm -rf $(REFERENCE)/$$bench; \
+		$(SIGNOFF) sim $(CONFIG) $$bench --corner $(REFERENCE_CORNERS) --samples $(REFERENCE_SAMPLES) \
+			-j $(JOBS) --out $(REFERENCE)/$$bench 2>&1 | tee $(REFERENCE)/$$bench.log || true; \
+	done
+	python3 bench/system_reference.py $(REFERENCE)/system/spec/system $(REFERENCE)/system_tight/spec/system_tight \
+		--corners $(REFERENCE_CORNERS) --samples $(REFERENCE_SAMPLES)
 
 # Calibration logic through OpenROAD, timed at the slow and fast corners
 flow:
