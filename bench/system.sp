@@ -3,10 +3,9 @@ kunslicer system: calibration through the logic, residual trip point, PRBS-7 at 
 .include bench/harness.inc
 .include bench/stim/system.inc
 .options method=trap reltol=2.5e-4
-* Trapezoidal integration, because the latch regenerates from a few hundred microvolts. With the
-* steps set in .control it kept every trip point within 60 uV of gear at reltol 1e-4 and trtol 1
-* (typ samples 1 and 2, slow_cold sample 2, on a staircase of 10 uV steps), where gear at reltol
-* 5e-4 and trtol 7, about as fast, moved them by up to 0.19 mV.
+* Trapezoidal integration, because the latch regenerates from a few hundred microvolts: gear at
+* reltol 5e-4 and trtol 7, about as fast, moved trip points by up to 0.19 mV against gear at
+* reltol 1e-4 and trtol 1.
 
 .include bench/system_logic.inc
 
@@ -14,14 +13,17 @@ kunslicer system: calibration through the logic, residual trip point, PRBS-7 at 
 save decision done q clk trim0 trim1 trim2 trim3 trim4 trim5
 
 * With any A device in the circuit ngspice overrides trtol for the whole run: 1 by default, or
-* the whole number in xtrtol, read again at each resume. The comparisons that the logic counts
-* (from the first trim code at 38 ns to the last vote's comparison at 218 ns) take 2, since 3
-* flipped the last trim bit of fast_cold sample 1. The staircases take 3. The rest takes 10:
-* reset, the logic's wait, the end of calibration, the settle edges and the PRBS-7, whose 5 mV
-* lies fifty staircase steps clear of any trip point. With 28 there, 2 of 30 runs of a latch
-* variant stopped with "Timestep too small" (at the squelch release and in the PRBS-7). Each stop prints "Too many iterations
-* without convergence", and the run goes on at resume. tests/test_stimulus.py holds the stop
-* times to bench/stim/system.json and to the logic's timing.
+* the whole number in xtrtol, read again at each resume. Each phase takes its own.
+*   to 37.5 ns, reset and the logic's wait: 10.
+*   to 218.5 ns, the comparisons that the logic counts: 2, since 3 flipped the last trim bit of
+*   fast_cold sample 1.
+*   to 309.3 ns, the end of calibration, the settle edges and both staircases: 1. With 10 before
+*   the staircases and 3 in them, trip points moved by up to 0.3 mV against the tight deck
+*   (bench/system_tight.sp, make system-reference).
+*   the PRBS-7, whose 5 mV lies fifty staircase steps clear of any trip point: 10. With 28 there,
+*   2 of 30 runs of a latch variant stopped with "Timestep too small".
+* Each stop prints "Too many iterations without convergence", and the run goes on at resume.
+* tests/test_stimulus.py holds the stop times to bench/stim/system.json and to the logic's timing.
 set xtrtol=10
 stop when time > 37.5n
 tran 20p 445n 0 1n
@@ -30,11 +32,7 @@ set xtrtol=2
 stop when time > 218.5n
 resume
 delete all
-set xtrtol=10
-stop when time > 239.3n
-resume
-delete all
-set xtrtol=3
+set xtrtol=1
 stop when time > 309.3n
 resume
 delete all

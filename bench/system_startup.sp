@@ -22,11 +22,7 @@ set xtrtol=2
 stop when time > 618.5n
 resume
 delete all
-set xtrtol=10
-stop when time > 639.3n
-resume
-delete all
-set xtrtol=3
+set xtrtol=1
 stop when time > 709.3n
 resume
 delete all

@@ -65,46 +65,99 @@ def test_last_decision_is_captured_and_read_before_the_stop():
     assert last + 1.8 * stimulus.DATA_PERIOD_NS < schedule["stop_ns"]
 
 
-def deck_times(text):
-    """Stop time and the stops that change the time step control, in ns, from the system deck."""
-    stop = re.search(r"^tran \S+ ([0-9.]+)n ", text, re.MULTILINE)
-    switches = [float(value) for value in re.findall(r"^stop when time > ([0-9.]+)n$", text, re.MULTILINE)]
-    if not stop or len(switches) != 4 or switches != sorted(switches):
-        raise ValueError("the deck names no stop time, or not four switches in order")
-    return float(stop.group(1)), switches
+def deck_steps(text):
+    """Stop time, xtrtol at the start, and each (stop time, xtrtol) that follows, in ns, from a system deck."""
+    stop = first = xtrtol = pending = None
+    ends = []
+    switches = []
+    for line in text.splitlines():
+        line = line.strip()
+        if found := re.fullmatch(r"set xtrtol=(\d+)", line):
+            xtrtol = int(found.group(1))
+        elif found := re.fullmatch(r"stop when time > ([0-9.]+)n", line):
+            if pending is not None:
+                raise ValueError("two stops before one run")
+            pending = float(found.group(1))
+        elif found := re.fullmatch(r"tran \S+ ([0-9.]+)n \S+ \S+", line):
+            if ends or xtrtol is None:
+                raise ValueError("a second tran, or no xtrtol before the first")
+            stop, first = float(found.group(1)), xtrtol
+            ends.append(pending)
+            pending = None
+        elif line == "resume":
+            if not ends or ends[-1] is None:
+                raise ValueError("a resume before tran or after the run has ended")
+            switches.append((ends[-1], xtrtol))
+            ends.append(pending)
+            pending = None
+    times = [time for time, _ in switches]
+    if stop is None or pending is not None or ends[-1] is not None or times != sorted(times) or times[-1:] >= [stop]:
+        raise ValueError("no stop time, a stop without its resume, or switches out of order")
+    return stop, first, switches
 
 
-def test_deck_times_known_and_garbled():
-    text = "stop when time > 1n\ntran 20p 40n 0 1n\nstop when time > 2n\nstop when time > 3n\nstop when time > 4n\n"
-    assert deck_times(text) == (40.0, [1.0, 2.0, 3.0, 4.0])
-    with pytest.raises(ValueError):
-        deck_times("stop when time > 12.5n\ntran 20p 40n 0 1n\n")
-    with pytest.raises(ValueError):
-        deck_times(text.replace("> 3n", "> 5n"))
+KNOWN_DECK = """set xtrtol=10
+stop when time > 1n
+tran 20p 40n 0 1n
+delete all
+set xtrtol=2
+stop when time > 2n
+resume
+delete all
+set xtrtol=1
+stop when time > 3n
+resume
+delete all
+set xtrtol=10
+resume
+"""
+
+
+def test_deck_steps_known_and_garbled():
+    assert deck_steps(KNOWN_DECK) == (40.0, 10, [(1.0, 2), (2.0, 1), (3.0, 10)])
+    garbled = [
+        "stop when time > 12.5n\ntran 20p 40n 0 1n\n",
+        KNOWN_DECK.replace("> 3n", "> 0.5n"),
+        KNOWN_DECK.replace("> 3n", "> 45n"),
+        KNOWN_DECK.rsplit("resume", 1)[0],
+        KNOWN_DECK.replace("tran 20p 40n 0 1n", "resume"),
+        KNOWN_DECK.replace("delete all\nset xtrtol=2\n", "stop when time > 1.5n\n"),
+        KNOWN_DECK + "resume\n",
+        "",
+    ]
+    for text in garbled:
+        with pytest.raises(ValueError):
+            deck_steps(text)
 
 
 def test_deck_stops_and_switches_with_the_schedule():
     schedule, _ = stimulus.build()
-    stop_ns, (counted_ns, uncounted_ns, staircases_ns, prbs_ns) = deck_times((ROOT / "bench" / "system.sp").read_text())
+    stop_ns, first, switches = deck_steps((ROOT / "bench" / "system.sp").read_text())
     assert stop_ns == schedule["stop_ns"]
+    times = [time for time, _ in switches]
+    steps = [first] + [xtrtol for _, xtrtol in switches]
+    assert steps.count(2) == 1 and steps.count(1) == 1
+    counted = steps.index(2)
+    tight = steps.index(1)
+    assert tight == counted + 1 < len(switches) and counted > 0
+    counted_ns, tight_ns, tight_end_ns = times[counted - 1], times[tight - 1], times[tight]
 
     # The logic waits 8 cycles after reset, then sets a trim code every 8 cycles and counts the
     # comparisons made in the first 5 cycles with each code.
     period = stimulus.CAL_PERIOD_NS
     release = schedule["reset_release_ns"]
-    first = min(edge for edge in (stimulus.FIRST_EDGE_NS + k * period for k in range(64)) if edge > release)
-    first_code = first + 7 * period
-    last_comparison = first + 52 * period
+    first_edge = min(edge for edge in (stimulus.FIRST_EDGE_NS + k * period for k in range(64)) if edge > release)
+    first_code = first_edge + 7 * period
+    last_comparison = first_edge + 52 * period
     assert first_code - period + 0.25 < counted_ns < first_code - stimulus.EDGE_NS / 2
-    assert last_comparison + 0.25 < uncounted_ns < last_comparison + period - stimulus.EDGE_NS / 2
+    assert last_comparison + 0.25 < tight_ns < last_comparison + period - stimulus.EDGE_NS / 2
 
-    # the staircases' step from their first level on, the PRBS-7's after their last decision
+    # trtol 1 until the last staircase decision, the PRBS-7's step from its first level on
     edges = schedule["edges_ns"]
-    first_up, _ = schedule["stair_up"]
     _, last_down = schedule["stair_down"]
     lead = stimulus.DATA_LEAD_NS + stimulus.EDGE_NS / 2
-    assert edges[first_up - 1] + 0.25 < staircases_ns < edges[first_up] - lead
-    assert edges[last_down - 1] + 0.25 < prbs_ns < edges[last_down] - lead
+    assert edges[last_down - 1] + 0.25 < tight_end_ns < edges[last_down] - lead
+    assert steps[tight + 1:] == [10]
 
 
 def test_startup_run_waits_for_the_bias():
@@ -127,11 +180,12 @@ def test_delay_must_be_whole_cycles():
 def test_startup_deck_stops_and_switches_with_the_schedule():
     plain, _ = stimulus.build()
     schedule, _ = stimulus.build_startup()
-    stop_ns, switches = deck_times((ROOT / "bench" / "system.sp").read_text())
-    startup_stop, startup_switches = deck_times((ROOT / "bench" / "system_startup.sp").read_text())
+    stop_ns, first, switches = deck_steps((ROOT / "bench" / "system.sp").read_text())
+    startup_stop, startup_first, startup_switches = deck_steps((ROOT / "bench" / "system_startup.sp").read_text())
     shift = schedule["reset_release_ns"] - plain["reset_release_ns"]
     assert startup_stop == stop_ns + shift == schedule["stop_ns"]
-    assert startup_switches == [time + shift for time in switches]
+    assert startup_first == first
+    assert startup_switches == [(time + shift, xtrtol) for time, xtrtol in switches]
 
 
 def test_committed_startup_files_match_generator(tmp_path):
