@@ -13,15 +13,15 @@ kunslicer system: calibration through the logic, residual trip point, PRBS-7 at 
 save decision done q clk trim0 trim1 trim2 trim3 trim4 trim5
 
 * With any A device in the circuit ngspice overrides trtol for the whole run: 1 by default, or
-* the whole number in xtrtol, read again at each resume. Each phase takes its own.
-*   to 37.5 ns, reset and the logic's wait: 10.
-*   to 218.5 ns, the comparisons that the logic counts: 2, since 3 flipped the last trim bit of
+* the whole number in xtrtol, read again at each resume. The phases take:
+*   10 to 37.5 ns, reset and the logic's wait.
+*   2 to 218.5 ns, the comparisons that the logic counts. 3 flipped the last trim bit of
 *   fast_cold sample 1.
-*   to 309.3 ns, the end of calibration, the settle edges and both staircases: 1. With 10 before
-*   the staircases and 3 in them, trip points moved by up to 0.3 mV against the tight deck
-*   (bench/system_tight.sp, make system-reference).
-*   the PRBS-7, whose 5 mV lies fifty staircase steps clear of any trip point: 10. With 28 there,
-*   2 of 30 runs of a latch variant stopped with "Timestep too small".
+*   1 to 309.3 ns, the end of calibration, the settle edges and both staircases. 10 before the
+*   staircases and 3 in them moved a trip point at slow_hot_lowres by 0.3 mV against the tight
+*   deck (bench/system_tight.sp, make system-reference) on the draw of --seed 1.
+*   10 in the PRBS-7, whose 5 mV lies fifty staircase steps clear of any trip point. 28 there
+*   stopped 2 of 30 runs of a latch variant with "Timestep too small".
 * Each stop prints "Too many iterations without convergence", and the run goes on at resume.
 * tests/test_stimulus.py holds the stop times to bench/stim/system.json and to the logic's timing.
 set xtrtol=10

@@ -60,7 +60,7 @@ def differences(bench, tight):
     return found
 
 
-def compare(bench_runs, tight_runs, corners, samples, schedule):
+def compare(bench_runs, tight_runs, corners, samples, schedule, seed=0):
     """One line a corner and sample, and the number of runs that miss or could not be read."""
     lines = [f"{'':18s}{'':7s}{'code':11s}{'after 0 (mV)':24s}{'after 1 (mV)':24s}",
              f"{'corner':18s}{'sample':7s}{'bench':>5s}{'tight':>6s}"
@@ -68,7 +68,8 @@ def compare(bench_runs, tight_runs, corners, samples, schedule):
     failures = 0
     for corner in corners:
         for sample in range(1, samples + 1):
-            name = f"{corner}_sample_{sample}"
+            # signoff names a run after its seed, the draw times 10000 plus the sample
+            name = f"{corner}_sample_{seed * 10000 + sample}"
             label = f"{corner:18s}{sample:<7d}"
             try:
                 bench = run_figures(pathlib.Path(bench_runs) / name, schedule)
@@ -92,13 +93,14 @@ def main(argv):
     parser.add_argument("tight_runs", help="run folders of the tight deck (OUT/spec/system_tight)")
     parser.add_argument("--corners", required=True, help="corner names, with commas between them")
     parser.add_argument("--samples", type=int, required=True, help="samples 1 to N of each corner")
+    parser.add_argument("--seed", type=int, default=0, help="the draw, as given to signoff sim")
     args = parser.parse_args(argv[1:])
     corners = [corner for corner in args.corners.split(",") if corner]
-    if not corners or args.samples < 1:
-        parser.error("no corner or no sample to compare")
+    if not corners or args.samples < 1 or args.seed < 0:
+        parser.error("no corner or no sample to compare, or a negative seed")
 
     lines, failures = compare(args.bench_runs, args.tight_runs, corners, args.samples,
-                              json.loads(SCHEDULE.read_text()))
+                              json.loads(SCHEDULE.read_text()), args.seed)
     print("\n".join(lines))
     runs = len(corners) * args.samples
     if failures:

@@ -138,3 +138,11 @@ def test_garbled_waves_and_deck_fail(tmp_path, schedule):
 def test_trip_point_beyond_the_staircase_fails(tmp_path, schedule):
     folders = write_runs(tmp_path, schedule, dict(AGREEING, typ_sample_1=(34, 1.8, -0.15)), AGREEING)
     assert run_main(folders) == 1
+
+
+def test_other_draw_reads_runs_by_seed(tmp_path, schedule):
+    runs = {name.replace("sample_", "sample_1000"): figures for name, figures in AGREEING.items()}
+    folders = write_runs(tmp_path, schedule, runs, runs)
+    assert run_main(folders) == 1
+    assert system_reference.main(["system_reference.py", *folders, "--corners", CORNERS, "--samples", "2",
+                                  "--seed", "1"]) == 0
