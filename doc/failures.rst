@@ -874,3 +874,98 @@ own row startup holds the settling time within that at every corner. The same co
 that the nbias capacitor does nothing for the kickback (1.35162 against 1.35174 mV at
 fast_cold, schematic); dropping it at the next redraw of the preamplifier would take a third off
 the settling time.
+
+System bench's step control moved trip points
+---------------------------------------------
+
+The system bench took trtol 10 from the last counted comparison (218.5 ns) to 239.3 ns and 3 in
+the staircases (to 309.3 ns), both trapezoidal at reltol 2.5e-4 ("System bench too slow for CI"
+above). A check on a mismatch draw outside the project's samples found trip points up to 0.3 mV
+away from a tight deck's, with equal trim codes. The runs of that check were not kept, so its
+figures are not given here. The draw of ``--seed 1`` below shows the same error.
+
+Cause: the looser steps from the last counted comparison to the end of the staircases. With
+trtol 1 there and nothing else changed, the trip points follow the tight deck's (below).
+
+The tight deck, bench/system_tight.sp, is the system bench at gear, reltol 1e-4, trtol 1 and a
+20 ps largest step for the whole run. No row names it, so CI never runs it.
+``make system-reference`` runs both decks at the five corners, samples 1 and 2, and
+bench/system_reference.py fails when a trim code differs, when a trip point lies more than one
+0.1 mV staircase step from the tight deck's, or when a run has no figures.
+
+Fix: trtol 1 from the last counted comparison through the last staircase decision (218.5 to
+309.3 ns), still trapezoidal at reltol 2.5e-4. The bench now takes 10 to 37.5 ns, 2 to 218.5 ns,
+1 to 309.3 ns and 10 in the PRBS-7. bench/system_startup.sp follows, 400 ns later. This was the
+first step control tried here, and it met the mark at every corner and sample, so no other
+was run.
+
+``make system-reference JOBS=4`` on 505a5d1 gave the new and tight columns, core extracted (the
+preamplifier and latch extracted from their layouts, the SR latch and DAC schematic, which is
+what ``signoff sim`` runs without --schematic). The old column is ``signoff sim
+signoff/kunslicer.toml system`` at the same corners and samples on 3c35dd6, which has the
+circuits of 505a5d1, compared with the same tight runs. The trim code was the same in all three
+decks. CPU is given for the old and new decks run side by side (below).
+
+===============  ======  ====  =====================  =====================  ============
+Corner           Sample  Code  After a 0 (mV)         After a 1 (mV)         CPU (s)
+                               old, new, tight        old, new, tight        old, new
+===============  ======  ====  =====================  =====================  ============
+typ              1       34    -0.15, -0.25, -0.25    -0.15, -0.15, -0.15    92.3, 107.9
+typ              2       29    0.35, 0.25, 0.25       0.35, 0.35, 0.35       94.6, 106.4
+slow_cold        1       35    0.65, 0.65, 0.65       -0.35, -0.25, -0.25    78.9, 88.6
+slow_cold        2       29    0.95, 1.05, 0.95       -0.15, -0.15, -0.15    77.5, 91.2
+slow_hot         1       34    0.15, 0.15, 0.15       0.05, 0.15, 0.15       73.3, 85.3
+slow_hot         2       29    0.45, 0.45, 0.45       0.35, 0.35, 0.35       73.2, 86.9
+fast_cold        1       35    0.55, 0.55, 0.55       0.55, 0.55, 0.55       94.1, 108.6
+fast_cold        2       29    0.55, 0.45, 0.45       0.55, 0.45, 0.45       94.6, 112.4
+slow_hot_lowres  1       34    -0.05, -0.05, -0.05    -0.25, -0.15, -0.15    79.2, 88.9
+slow_hot_lowres  2       29    -0.15, -0.15, -0.15    -0.25, -0.25, -0.25    78.2, 89.4
+===============  ======  ====  =====================  =====================  ============
+
+Samples 1 and 2 do not show the error. Every trip point of the old deck lies within one step of
+the tight deck's, but 7 of its 20 are one step off, in 6 of the 10 runs, against 1 of 20 for
+the new deck (slow_cold sample 2, after a 0). Both decks pass ``make system-reference`` on these samples, so they alone
+could not have told the two apart.
+
+The draw of ``--seed 1`` (seeds 10001 and 10002) does show it. ``signoff sim
+signoff/kunslicer.toml system --corner fast_cold,slow_hot_lowres --samples 2 --seed 1`` on
+505a5d1, the same for system_tight, and the old deck as a temporary bench, compared by
+``python3 bench/system_reference.py ... --seed 1``:
+
+===============  =====  ====  =====================  =====================
+Corner           Seed   Code  After a 0 (mV)         After a 1 (mV)
+                              old, new, tight        old, new, tight
+===============  =====  ====  =====================  =====================
+fast_cold        10001  23    -0.35, -0.55, -0.45    -0.35, -0.55, -0.45
+fast_cold        10002  35    0.65, 0.55, 0.55       0.65, 0.55, 0.55
+slow_hot_lowres  10001  22    -0.05, -0.35, -0.35    -0.25, -0.35, -0.35
+slow_hot_lowres  10002  35    0.85, 0.85, 0.85       0.75, 0.75, 0.75
+===============  =====  ====  =====================  =====================
+
+The old deck puts the trip point after a 0 of slow_hot_lowres seed 10001 three steps from the
+tight deck's, and the script fails it. The new deck stays within one step in all four runs.
+
+The cost is about 15% a run. For the CPU columns the old deck (a copy of 3c35dd6's
+bench/system.sp, as a temporary bench) and the new one ran side by side on 505a5d1, each
+``signoff sim`` with ``--samples 2 -j 2`` at the five corners, four runs at a time in all, so that
+both met the same load from other work on the machine. ``/usr/bin/time -v`` around each command
+gave 839.8 s of user time for the old deck and 969.3 s for the new (15.4% more). The CPU of each
+run was read from /proc/PID/stat of its ngspice process every 0.2 s (user and system time, the
+last reading before it ended), since this ngspice's rusage prints elapsed time only and run.log
+holds no time. Per corner, the mean of the two samples:
+
+===============  ===========  ===========  ==========
+Corner           Old (s)      New (s)      Change
+===============  ===========  ===========  ==========
+typ              93.5         107.2        +14.6%
+slow_cold        78.2         89.9         +14.9%
+slow_hot         73.2         86.1         +17.7%
+fast_cold        94.4         110.5        +17.1%
+slow_hot_lowres  78.7         89.1         +13.3%
+===============  ===========  ===========  ==========
+
+Run one after the other instead (the old deck on 3c35dd6, then ``make system-reference`` on
+505a5d1, both at ``-j 4``), the same decks took 877.1 s and 1039.0 s of user time, 18.5% more.
+The tight deck took 254 to 316 CPU-seconds a run, 2822.9 s for all ten. A CI run holds 30
+system runs, so the new deck adds about 390 CPU-seconds on this machine to a CI run that
+already missed its budget (signoff/pending, ci_cpu_budget). No CI run was made with it.

@@ -115,7 +115,9 @@ saving: side by side, `signoff sim signoff/kunslicer.toml system --corner typ --
 took 163.5 CPU-seconds on commit 3be6b7f against 436.3 on d22be4a (62.5% less), and 160.3
 against 403.8 at slow_cold (60.3% less), with the same trim codes and the trip points within one
 staircase step (doc/failures.rst, "System bench too slow for CI"). Its steps outside the counted
-comparisons and the staircases were tightened after that measurement (trtol 10 in place of 28).
+comparisons and the staircases were tightened after that measurement (trtol 10 in place of 28),
+and from the last counted comparison through the staircases it now takes trtol 1, which costs
+about 15% more a run (doc/failures.rst, "System bench's step control moved trip points").
 An earlier CI run of 3c80db3 on 8 cores took 28 min 7 s of wall time and 9290 s of user time.
 
 ## Status
@@ -179,7 +181,8 @@ layout/rulecheck.py), `make headroom` (VDS against VDSAT at every corner and cro
 OpenROAD), `make model-params` (the model bench at the five corners, and the parameter sets in
 model/params/), `make model-records` (trim transfer and 1000 seeded calibrations a corner on the
 model), `make startup-system` (the system bench at slow_cold with ibias stepped on and rst_n
-released 400 ns later, beside the same run from an operating point), `make plots` (the datasheet's plots, with matplotlib in its own venv) and
+released 400 ns later, beside the same run from an operating point), `make system-reference`
+(the system bench against its tight deck at the five corners, samples 1 and 2), `make plots` (the datasheet's plots, with matplotlib in its own venv) and
 `make cascode-note` (the design note's comparison with plain pairs).
 
 ## Files
@@ -192,7 +195,7 @@ released 400 ns later, beside the same run from an operating point), `make plots
 | model/ | kunslicer_model.sv, the real-number model; params/, its parameter sets, made by `make model-params` |
 | tb/ | the logic's self-checking bench around the model (cal_bench), its reset test (cal_reset) and the vote-window test |
 | flow/ | the ORFS configuration, SDC, track and routing settings, and run.sh, which runs the flow and times it |
-| bench/ | ngspice decks, one a row or record; the stimulus generator with its output (stim/); measure.py, the measurement of the transient benches; headroom.py; crossings.toml, the crossings of the corners; doubled_loads.sh; model/, the model bench and the model's records; cascode/, the design note's plain pairs |
-| tests/ | tests of measure.py, the model fit, the model, the stimulus and rulecheck.py; own test inputs in tests/cases/; planted faults in tests/faults/ |
+| bench/ | ngspice decks, one a row or record; the stimulus generator with its output (stim/); measure.py, the measurement of the transient benches; system_reference.py, the system bench against its tight deck; headroom.py; crossings.toml, the crossings of the corners; doubled_loads.sh; model/, the model bench and the model's records; cascode/, the design note's plain pairs |
+| tests/ | tests of measure.py, system_reference.py, the model fit, the model, the stimulus and rulecheck.py; own test inputs in tests/cases/; planted faults in tests/faults/ |
 | signoff/ | the copied limits, kunslicer.toml (cells, benches, own rows, planted faults), kunslicer_preamp.toml and kunslicer_latch.toml (the drawn blocks, one row each, a planted layout fault), pending |
 | doc/ | datasheet, design note, model records, design review, design failures, latch and SR latch margins, preamplifier headroom and crossings, layout, the pictures and plots.py |
