@@ -189,7 +189,10 @@ system bench at slow_cold without mismatch twice, once from an operating point w
 and once with ibias off at the operating point, stepped on at 9 ns and rst_n released at 409 ns
 (bench/system_startup.sp). On commit fa5a48e (preamplifier and latch extracted, SR latch and DAC
 schematic) both runs ended on code 30 with trip points of 0.45 mV after a 0 and -0.75 mV after
-a 1, and PRBS-7 without error; nbias at the release lay 0.019% below its final value.
+a 1, and PRBS-7 without error; nbias at the release lay 0.019% below its final value. The
+start-up run alone gave the same figures on 2d8f6fa, whose system benches take trtol 1 through
+the staircases (``signoff sim signoff/kunslicer.toml system_startup --corner slow_cold
+--samples 0``).
 
 The bench (bench/startup.sp) starts from the operating point with ibias off, turns the 50 uA
 on with a 1 ns edge, and reads nbias and the current that the DAC returns to ground. Its
