@@ -6,14 +6,14 @@ kunslicer kickback at the input pins, 1 GS/s
 
 vclk clk_src 0 pulse(0 {vdd} 0.5n 30p 30p 0.47n 1n)
 
-* +5 mV, 0 and -5 mV, 10 ns each
-vdiff diff 0 pwl(0 5m 10n 5m 10.03n 0 20n 0 20.03n -5m 30n -5m)
+* +5 mV, 0 and -5 mV, 4 ns each; the pins settle within the first nanosecond of a level
+vdiff diff 0 pwl(0 5m 4n 5m 4.03n 0 8n 0 8.03n -5m 12n -5m)
 bsrcp srcp 0 v = {vcm} + 0.5 * v(diff)
 bsrcn srcn 0 v = {vcm} - 0.5 * v(diff)
 
 .control
 save inp inn srcp srcn
-tran 2p 30n
+tran 2p 12n
 set wr_singlescale
 set wr_vecnames
 wrdata kickback.dat v(inp) v(inn) v(srcp) v(srcn)
