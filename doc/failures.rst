@@ -969,3 +969,39 @@ Run one after the other instead (the old deck on 3c35dd6, then ``make system-ref
 The tight deck took 254 to 316 CPU-seconds a run, 2822.9 s for all ten. A CI run holds 30
 system runs, so the new deck adds about 390 CPU-seconds on this machine to a CI run that
 already missed its budget (signoff/pending, ci_cpu_budget). No CI run was made with it.
+
+Kickback bench longer than its figure needs
+-------------------------------------------
+
+The kickback bench held each input level (+5 mV, 0 and -5 mV) for 10 ns, 30 ns in all, and
+took about 58 CPU-seconds a run. The pins settle within the first nanosecond after a level
+change, and every later cycle kicks back alike, so the peak of ten cycles is the peak of three.
+
+Fix: 4 ns a level, 12 ns in all, with the windows 1 to 4, 5 to 8 and 9 to 12 ns. The tight
+deck, bench/kickback_tight.sp, is the old 30 ns bench at gear, reltol 1e-4, trtol 1 and a 2 ps
+largest step; no row names it, so CI never runs it. The three decks ran side by side with
+``signoff sim signoff/kunslicer.toml kickback --corner
+typ,slow_cold,slow_hot,fast_cold,slow_hot_lowres --samples 2 -j 2`` (the same for
+kickback_tight, and for the old deck as a temporary bench), core extracted, with the decks of
+64278f9 on the circuits of 822c13a:
+
+===============  ======  ==========  ==========  ==========
+Corner           Sample  Old (mV)    New (mV)    Tight (mV)
+===============  ======  ==========  ==========  ==========
+typ              1       1.10245     1.10246     1.10242
+typ              2       1.09332     1.09331     1.09367
+slow_cold        1       0.65237     0.65237     0.65239
+slow_cold        2       0.65141     0.65139     0.65117
+slow_hot         1       0.71940     0.71943     0.71923
+slow_hot         2       0.71473     0.71472     0.71501
+fast_cold        1       1.58486     1.58486     1.58499
+fast_cold        2       1.56775     1.56775     1.56913
+slow_hot_lowres  1       0.71285     0.71285     0.71314
+slow_hot_lowres  2       0.70476     0.70475     0.70489
+===============  ======  ==========  ==========  ==========
+
+Every new figure lies within 1.4 uV of the tight deck's. ``/usr/bin/time -v`` gave 576.4 s of
+user time for the ten runs of the old deck, 574.0 s for the tight deck and 360.7 s for fifteen
+runs of the new one (it ran the five corners without mismatch too), so a run came down from
+57.6 to 24.0 CPU-seconds. CI runs the row at the five corners without mismatch, so this saves
+about 170 CPU-seconds of a CI run on this machine.
