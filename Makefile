@@ -17,7 +17,7 @@ CAL_TB_DIR := $(RTL_BUILD)/tb
 CAL_TB_BIN := $(CAL_TB_DIR)/Vkunslicer_cal_tb
 
 .PHONY: all cosim lint-rtl test-rtl clean-rtl test test-py system stimulus layout layout-png rulecheck doubled-loads \
-	headroom crossings flow model-params cascode-note model-records plots startup-system
+	headroom crossings flow model-params cascode-note model-records plots startup-system trim-reference
 
 all: cosim layout
 
@@ -127,6 +127,25 @@ crossings: cosim layout
 		--out $(CROSSING_LOGS)/trim 2>&1 | tee $(CROSSING_LOGS)/trim.log
 	$(SIGNOFF) sim $(CROSSINGS) system --corner $(CROSSING_LIST) --samples 2 $(SIM_FLAGS) -j $(JOBS) \
 		--out $(CROSSING_LOGS)/system 2>&1 | tee $(CROSSING_LOGS)/system.log
+
+# Trim bench against its tight deck at every corner, outside CI.
+# Each corner runs the two benches one after the other, so that their CPU times compare.
+TRIM_CORNERS   := typ slow_cold slow_hot fast_cold slow_hot_lowres
+TRIM_REFERENCE := $(BUILD)/trim-reference
+TRIM_JOBS      := 2
+
+trim-reference: layout
+	rm -rf $(TRIM_REFERENCE)
+	set -e; for corner in $(TRIM_CORNERS); do \
+		for bench in trim trim_tight; do \
+			mkdir -p $(TRIM_REFERENCE)/$$bench; \
+			/usr/bin/time -v -o $(TRIM_REFERENCE)/$$bench/$$corner.time \
+				$(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --samples 2 -j $(TRIM_JOBS) \
+				--out $(TRIM_REFERENCE)/$$bench/$$corner 2>&1 | tee $(TRIM_REFERENCE)/$$bench/$$corner.log; \
+		done; \
+	done
+	python3 bench/trim_reference.py $(TRIM_REFERENCE) --corners $(subst $(space),$(comma),$(TRIM_CORNERS)) \
+		--samples 1,2 | tee $(TRIM_REFERENCE)/comparison.txt
 
 # Calibration logic through OpenROAD, timed at the slow and fast corners
 flow:

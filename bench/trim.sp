@@ -141,6 +141,8 @@ let step_mv = (trip63 - trip0) / 63
 let carry_step_mv = trip32 - trip31
 if $window_ok = 1
   echo "trip0_mv = $&trip0"
+  echo "trip31_mv = $&trip31"
+  echo "trip32_mv = $&trip32"
   echo "trip63_mv = $&trip63"
   echo "offset_mv = $&offset_mv"
   echo "range_mv = $&range_mv"

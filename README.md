@@ -175,6 +175,8 @@ Other targets: `make layout` (build/layout/*.gds, never committed), `make layout
 pictures in doc/), `make rulecheck` (the kit's LU.b and wide-metal spacing rules, measured by
 layout/rulecheck.py), `make headroom` (VDS against VDSAT at every corner and crossing),
 `make crossings` (the short benches at the crossings of bench/crossings.toml),
+`make trim-reference` (the trim bench against its tight deck, bench/trim_tight.sp, at the five
+corners on two samples, with the CPU time of each),
 `make doubled-loads` (the delay with every wire load doubled), `make flow` (the logic through
 OpenROAD), `make model-params` (the model bench at the five corners, and the parameter sets in
 model/params/), `make model-records` (trim transfer and 1000 seeded calibrations a corner on the
