@@ -1,7 +1,12 @@
 kunslicer trim reach, step and untrimmed offset by bisection of the trip point
 .include netlist/kunslicer.spice
 .include bench/harness.inc
-.options method=gear reltol=1e-4
+
+* Nearly every operating point here (all but 0 to 3 of the 42 of a run) failed its first 100
+* Newton iterations and was then found by gmin stepping, so noopiter starts with the stepping.
+* The step control is ngspice's default for tran 5p, trtol 7 and a largest step of 5 ps. A 20 ps
+* step moved code 63's trip point at slow_hot by 27 uV against the tight deck.
+.options method=gear reltol=1e-4 noopiter
 
 * trim bits as vdd times 0 or 1, set for each code by alter on the gains below; search low.
 * Linear sources: bits made by floor() of a code voltage left some operating points unsolved.
@@ -18,8 +23,12 @@ vinput input 0 dc 0
 bsrcp srcp 0 v = {vcm} + 0.5 * v(input)
 bsrcn srcn 0 v = {vcm} - 0.5 * v(input)
 
-* one decision: clock rises at 0.2 ns, the latch outputs are read at 0.75 ns
-vclk clk_src 0 pulse(0 {vdd} 0.2n 30p 30p 0.6n 2n)
+* one decision: clock rises at 20 ps, the latch outputs are read 0.55 ns later, at 0.57 ns
+* Nothing moves before the edge, so it comes at 20 ps in place of 0.2 ns. At two corners, with
+* the tight deck's step control, the trip points of codes 31 and 63 were the same to 0.01 uV with
+* the edge at 0.2 ns, 50 ps and 20 ps; with the edge at 0 they moved by up to 5.6 uV.
+* Each transient runs 10 ps past the read, since meas finds no value at its last point.
+vclk clk_src 0 pulse(0 {vdd} 20p 30p 30p 0.6n 2n)
 
 * With the clock low the SR latch is bistable, and the operating point may find it balanced
 * half-way (q = qb = 0.47 V at typ), a state that it never holds in use. Hold q = 0 for the
@@ -29,10 +38,16 @@ vclk clk_src 0 pulse(0 {vdd} 0.2n 30p 30p 0.6n 2n)
 .control
 save xdut.latp_n xdut.latn_n
 
-* trip point of each code by bisection, code 31 first: over +-40 mV in 11 halvings; code 32
-* over +-10 mV around it in 9 halvings, as it lies within a few steps; codes 0 and 63 from 12 to
-* 45 mV below and above it in 10 halvings, which holds every reach seen so far (22 to 33 mV).
-* All end at 32 to 39 uV, under a tenth of the smallest step of any run so far.
+* trip point of each code by bisection over the cells of the tight deck (bench/trim_tight.sp)
+* code 31: 2048 cells of 39 uV over +-40 mV, probed at 0 and then at 5 mV on the side found
+* code 32: 64 cells of 39 uV, from 0.625 mV below to 1.875 mV above code 31
+* code 0: 1024 cells of 32 uV, from 45 to 12 mV below code 31
+* code 63: 64 cells of 32 uV, centred on code 31 + code 32 - code 0
+* Code 31 takes 9 transients within 5 mV of zero and 11 or 12 beyond. Carry steps of 0.53 to
+* 0.88 mV and reaches of 22 to 33 mV have been seen. Codes 0 and 63 lie almost symmetric about
+* the untrimmed offset: code 63 ended within 0.14 mV of that prediction in every run of the tight
+* deck. Code 63's cells are those of the tight deck's window from 12 to 45 mV above code 31, so
+* both decks end in the same cell of every code wherever their decisions agree.
 * A trip point that ends at the edge of its window was not inside it: the bench then prints no
 * figure, and the row fails as not measured.
 set pass = 0
@@ -45,57 +60,69 @@ foreach code 31 32 0 63
     let rest = floor(rest / 2)
   end
   if $pass = 0
-    set low = -0.04
-    set high = 0.04
-    let halvings = 11
+    let origin = -0.04
+    let cell = 0.08 / 2048
+    let low_index = 0
+    let high_index = 2048
   end
   if $pass = 1
-    let edge = $trip_1 / 1e3 - 0.01
-    set low = "$&edge"
-    let edge = $trip_1 / 1e3 + 0.01
-    set high = "$&edge"
-    let halvings = 9
+    let origin = $trip_1 / 1e3 - 0.01
+    let cell = 0.02 / 512
+    let low_index = 240
+    let high_index = 304
   end
   if $pass = 2
-    let edge = $trip_1 / 1e3 - 0.045
-    set low = "$&edge"
-    let edge = $trip_1 / 1e3 - 0.012
-    set high = "$&edge"
-    let halvings = 10
+    let origin = $trip_1 / 1e3 - 0.045
+    let cell = 0.033 / 1024
+    let low_index = 0
+    let high_index = 1024
   end
   if $pass = 3
-    let edge = $trip_1 / 1e3 + 0.012
-    set low = "$&edge"
-    let edge = $trip_1 / 1e3 + 0.045
-    set high = "$&edge"
-    let halvings = 10
+    let origin = $trip_1 / 1e3 + 0.012
+    let cell = 0.033 / 1024
+    let predicted = ($trip_1 + $trip_2 - $trip_3) / 1e3
+    let low_index = floor((predicted - origin) / cell + 0.5) - 32
+    let high_index = low_index + 64
   end
-  set window_low = "$low"
-  set window_high = "$high"
-  let done_halvings = 0
-  while done_halvings < halvings
-    let middle = ($low + $high) / 2
-    set middle = "$&middle"
-    alter vinput dc = $middle
-    tran 5p 0.8n
-    meas tran low_side find v(xdut.latp_n) at=0.75n
-    meas tran high_side find v(xdut.latn_n) at=0.75n
+  let window_low = low_index
+  let window_high = high_index
+  while high_index - low_index > 1
+    let middle_index = floor((low_index + high_index) / 2)
+    if $pass = 0
+      if low_index eq 1024 and high_index eq 2048
+        let middle_index = 1152
+      end
+      if low_index eq 0 and high_index eq 1024
+        let middle_index = 896
+      end
+    end
+    let middle = origin + middle_index * cell
+    alter vinput dc = $&middle
+    tran 5p 0.58n 0 5p
+    meas tran low_side find v(xdut.latp_n) at=0.57n
+    meas tran high_side find v(xdut.latn_n) at=0.57n
     if high_side > low_side
-      set high = "$middle"
+      set input_above = 1
     else
-      set low = "$middle"
+      set input_above = 0
     end
     destroy all
-    let done_halvings = done_halvings + 1
+    if $input_above = 1
+      let high_index = middle_index
+    else
+      let low_index = middle_index
+    end
   end
-  if $low = $window_low | $high = $window_high
+  if low_index eq window_low or high_index eq window_high
     set window_ok = 0
   end
   if $pass = 0
-    set bracket_low = "$low"
-    set bracket_high = "$high"
+    let edge = origin + low_index * cell
+    set bracket_low = "$&edge"
+    let edge = origin + high_index * cell
+    set bracket_high = "$&edge"
   end
-  let trip = ($low + $high) / 2 * 1e3
+  let trip = (origin + (low_index + high_index) / 2 * cell) * 1e3
   let pass = $pass + 1
   set pass = "$&pass"
   set trip_$pass = "$&trip"
@@ -114,9 +141,9 @@ foreach side 0 1
   else
     alter vinput dc = $bracket_high
   end
-  tran 5p 0.8n
-  meas tran low_side find v(xdut.latp_n) at=0.75n
-  meas tran high_side find v(xdut.latn_n) at=0.75n
+  tran 5p 0.58n 0 5p
+  meas tran low_side find v(xdut.latp_n) at=0.57n
+  meas tran high_side find v(xdut.latn_n) at=0.57n
   let above = high_side gt low_side
   if $side = 0
     let changes = $repeat_changes + above
