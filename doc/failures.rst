@@ -874,3 +874,146 @@ own row startup holds the settling time within that at every corner. The same co
 that the nbias capacitor does nothing for the kickback (1.35162 against 1.35174 mV at
 fast_cold, schematic); dropping it at the next redraw of the preamplifier would take a third off
 the settling time.
+
+Trim bench too long for a two-core CI
+-------------------------------------
+
+The trim bench took about half of the CPU time of a CI run on two cores: 60 runs (5 corners, 12
+samples) of about 40 CPU-seconds. A run searched codes 31, 32, 0 and 63 in 11, 9, 10 and 10
+transients of ``tran 5p 0.8n`` and decided code 31 twice more for the repeat check.
+
+Cause: much of each transient was spent where it measured nothing. Copies of the bench's ten run
+decks (the bench of 1e821ab on its netlists, core extracted), run with ``ngspice -b`` and
+``rusage``, took 278 Newton iterations for the operating point and 505 for the transient itself,
+on average. Nearly every operating point (all but 0 to 3 of the 42 of a run) first failed 100
+iterations of plain Newton and was then found by gmin stepping. The first 0.2 ns of each
+transient, before the clock edge, simulated a circuit that does not move.
+
+A larger step was tried first. The trip points below were found to under 1 uV by regula falsi on
+the difference of the latch outputs at the read, in copies of the tight deck's runs of slow_hot
+and fast_cold, sample 1 (netlists of 1e821ab, core extracted). They are given in uV against the
+tight deck's step control.
+
+=====================  ========  ========  ==========  ==========  ===========
+Step control           slow_hot  slow_hot  fast_cold   fast_cold   Iterations
+                       code 31   code 63   code 31     code 63     at slow_hot
+=====================  ========  ========  ==========  ==========  ===========
+trtol 1, 5 ps (tight)  0         0         0           0           533
+trtol 7, 5 ps          -1.8      -3.1      +38.8       not closed  497
+trtol 7, 10 ps         -4.5      +12.9     not run     not run     297
+trtol 7, 20 ps         -14.6     +27.2     not run     not run     253
+trtol 3, 20 ps         -4.3      +15.8     +10.2       +13.6       338
+trtol 2, 20 ps         -2.8      +11.2     +2.0        +3.0        386
+=====================  ========  ========  ==========  ==========  ===========
+
+The fast_cold figures for trtol 7 at 5 ps come from a copy with the clock edge at 50 ps, which
+changes nothing (below). There, code 63 did not close within 0.8 mV in the 9 transients that the
+search was given. The iterations are those of one transient at slow_hot, without its operating
+point.
+
+The larger steps move code 63 outwards, and with it the range. The bisection ends in cells of 32
+to 39 uV, so a shift of 10 uV moves a trip point into the next cell in about a quarter of the
+runs, and a range or a carry step that takes two trip points can move by two cells, which the
+bound of 0.05 mV does not hold. Copies of the bench with noopiter and the windows of codes 32
+and 63 of the fix below, run with ``signoff sim`` at the five corners on two samples, showed it.
+At 20 ps the range differed from the tight deck by 0.077 mV at slow_hot (both samples) and 0.065
+mV at slow_hot_lowres sample 2. At 10 ps the carry step of slow_hot sample 1 differed by 0.078
+mV. Further copies with the clock edge at 50 ps, run with ``ngspice -b``, held trtol 3 at 10 ps
+to the same test: it moved the carry step of slow_hot sample 1 by 0.078 mV too. trtol 2 at 10 ps
+and at 20 ps stayed within the bounds, but took 253 and 257 CPU-seconds over the ten runs
+against 250 for trtol 7 at 5 ps, since at fast_cold the truncation error and not the largest
+step sets the step. Trapezoidal integration at trtol 7 and 20 ps was not pursued: at slow_hot
+the search of code 31 did not close within 63 uV.
+
+Fix: the step control stays as it was (gear, reltol 1e-4, trtol 7, largest step 5 ps), and the
+bench wastes less.
+
+- Every window is a run of cells of the tight deck's bisection, so that both decks end in the
+  same cell wherever their decisions agree. Code 31 keeps its 2048 cells over +-40 mV but is
+  probed at 0 and then 5 mV to the side found: 9 transients within 5 mV of zero, 11 or 12
+  beyond. Code 32 takes 64 cells, from 0.625 mV below to 1.875 mV above code 31, in 6 (carry
+  steps of 0.53 to 0.88 mV were seen). Code 0 keeps its 1024 cells, from 45 to 12 mV below code
+  31, in 10. Code 63 takes 64 cells centred on code 31 + code 32 - code 0 in 6: codes 0 and 63
+  lie almost symmetric about the untrimmed offset, and in the ten runs of the tight deck code 63
+  ended 0.01 to 0.14 mV below that prediction.
+- The clock rises at 20 ps, and the latch outputs are read 0.55 ns later as before. With the
+  tight deck's step control the trip points of codes 31 and 63 at slow_hot and fast_cold, sample
+  1, were the same to 0.01 uV with the edge at 0.2 ns, 50 ps, 20 ps and 10 ps. With the edge at
+  0 they moved by up to 5.6 uV.
+- ``noopiter`` starts every operating point with gmin stepping. In a copy at typ the operating
+  point was the same node for node.
+
+In copies run as above, a run now takes 33 transients (in all ten runs) of 183 and 411
+iterations on average, 19,600 iterations against 32,900. The rule that a trip point at the edge
+of its window prints no figure still holds: copies of the bench of 1ab1e71 with code 32's window
+moved to cells 300 to 304, and with code 63's prediction 1.5 mV low, printed the message and no
+figure at typ on both samples. repeat_changes was 0 in every run below.
+
+Both benches against the tight deck, from ``make trim-reference
+TRIM_REFERENCE=build/trim-reference-COMMIT`` on 1e821ab (the bench before the fix) and on
+1ab1e71 (after). The target runs ``signoff sim signoff/kunslicer.toml trim`` and ``trim_tight``
+with ``--corner CORNER --samples 2 -j 2`` for each corner, with the preamplifier and latch
+extracted from their layouts and the rest schematic. The tight deck gave the same figures in
+both runs. Figures are in mV except the offset share.
+
+==================  ========  =======  ==========  ========
+Tight deck          Offset    Range    Carry step  Share
+==================  ========  =======  ==========  ========
+typ 1               -3.13477  29.7660  0.72266     -0.10531
+typ 2               1.96288   29.2308  0.76170     0.06715
+slow_cold 1         -3.07616  23.8696  0.52736     -0.12887
+slow_cold 2         1.66990   23.2700  0.56639     0.07176
+slow_hot 1          -2.52928  28.3423  0.60549     -0.08924
+slow_hot 2          2.15820   27.7876  0.68359     0.07767
+fast_cold 1         -3.31055  29.8109  0.76172     -0.11105
+fast_cold 2         2.17774   29.3013  0.87891     0.07432
+slow_hot_lowres 1   -3.13476  30.5464  0.64455     -0.10262
+slow_hot_lowres 2   1.55273   29.9917  0.72264     0.05177
+==================  ========  =======  ==========  ========
+
+Differences from the tight deck, after (1ab1e71) and before (1e821ab) the fix. The bounds are
+0.05 mV for the offset, range and carry step, and 0.005 for the share.
+
+==================  =================  =================  =================  =================
+Bench minus tight   Offset             Range              Carry step         Share
+                    after    before    after    before    after    before    after    before
+==================  =================  =================  =================  =================
+typ 1               0.0000   0.0000    +0.0002  0.0000    0.0000   0.0000    0.0000   0.0000
+typ 2               +0.0195  +0.0195   -0.0194  -0.0195   +0.0391  +0.0391   +0.0007  +0.0007
+slow_cold 1         0.0000   0.0000    +0.0001  0.0000    0.0000   0.0000    0.0000   0.0000
+slow_cold 2         0.0000   0.0000    0.0000   0.0000    0.0000   0.0000    0.0000   0.0000
+slow_hot 1          -0.0195  -0.0195   +0.0449  +0.0448   +0.0390  +0.0390   -0.0006  -0.0006
+slow_hot 2          0.0000   0.0000    0.0000   0.0000    0.0000   0.0000    0.0000   0.0000
+fast_cold 1         +0.0391  +0.0391   +0.0002  0.0000    0.0000   0.0000    +0.0013  +0.0013
+fast_cold 2         +0.0391  +0.0390   0.0000   0.0000    0.0000   0.0000    +0.0013  +0.0013
+slow_hot_lowres 1   0.0000   0.0000    0.0000   0.0000    0.0000   0.0000    0.0000   0.0000
+slow_hot_lowres 2   0.0000   0.0000    0.0000   0.0000    0.0000   0.0000    0.0000   0.0000
+==================  =================  =================  =================  =================
+
+Before and after end in the same cell in every run. The differences of up to 0.2 uV between them
+come from the control language, which keeps its numbers to six digits where a deck stores them
+as text, and the two benches store different ones. The moves of one cell against the tight deck
+(typ 2, slow_hot 1, fast_cold 1 and 2) are those of trtol 7 against trtol 1, and slow_hot 1
+comes within 5 uV of the bound on the range, before as after.
+
+CPU time, in user and system seconds of each ``signoff sim`` command from ``/usr/bin/time -v``,
+for two samples at each corner with ``-j 2`` on an 8-core machine shared with other work. The
+first two columns come from the benches of 1e821ab and 1ab1e71 run one after the other at each
+corner, the old one through a configuration that includes signoff/kunslicer.toml and adds it as
+a bench. The last four come from the two ``make trim-reference`` runs above.
+
+=================  ======  ======  ======  ======  ======  ======  ======
+Corner             Before  After   Saved   Before  Tight   After   Tight
+=================  ======  ======  ======  ======  ======  ======  ======
+typ                88.8    55.1    38.0%   81.1    98.0    50.1    91.7
+slow_cold          92.3    54.1    41.4%   96.5    100.1   54.3    87.7
+slow_hot           84.8    55.2    34.9%   82.2    80.2    48.0    83.1
+fast_cold          85.5    53.0    38.0%   81.2    120.8   49.6    106.4
+slow_hot_lowres    70.9    40.6    42.7%   69.4    70.6    43.8    74.6
+all corners        422.3   258.0   38.9%   410.3   469.6   245.8   443.5
+=================  ======  ======  ======  ======  ======  ======  ======
+
+The tight deck took 5.6% less CPU in the second run than in the first, so the machine's load
+moves these figures by a few percent. Side by side the bench takes 38.9% less CPU over the five
+corners, and 40.1% less between the two target runs. No CI run has been made with it yet, so its
+share of the CI budget is not measured.

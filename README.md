@@ -110,7 +110,11 @@ commit was started and had not finished when this README was written. The two ru
 fa5a48e's run only, so the comparison is not strictly side by side. The trim bench (60 runs of
 about 40 CPU-seconds) is the next place to cut: a copy with a 20 ps largest step took 76.2
 against 94.2 CPU-seconds for two samples at typ, with every figure within 40 uV, but it was not
-taken into a CI run. The system bench carries most of the
+taken into a CI run. A copy with that step and narrower windows moved the range at slow_hot by
+0.077 mV against a tight deck, so the trim bench was cut another way after these runs: 38.9% less CPU side by side at the five
+corners on two samples, with its step control unchanged and every figure in the same bisection
+cell as before (doc/failures.rst, "Trim bench too long for a two-core CI"). No CI run has been
+made with it yet. The system bench carries most of the
 saving: side by side, `signoff sim signoff/kunslicer.toml system --corner typ --samples 2 -j 2`
 took 163.5 CPU-seconds on commit 3be6b7f against 436.3 on d22be4a (62.5% less), and 160.3
 against 403.8 at slow_cold (60.3% less), with the same trim codes and the trip points within one
