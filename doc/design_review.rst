@@ -261,3 +261,48 @@ documents and the drawn macro) are open and come with that work.
        too slow for CI").
      - the README's record of a CI run on two cores, with its wall and user time beside
        d22be4a's on the same machine.
+
+Fifth round
+-----------
+
+This round read the landing of the margin work (main at 3c35dd6), whose circuits are those of
+d22be4a. The landing changed the benches and the documents; the stretched evaluation window was
+built, run through CI and taken out again. The review ran copies of the system bench on a
+mismatch draw outside the project's samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R5.1
+     - The faster system bench (trapezoidal at reltol 2.5e-4, trtol 10, 2, 10, 3 and 10 by
+       phase) put the trip points of a fast_cold draw at 0.65 mV after a 0 and after a 1,
+       against 0.35 mV from a tight deck (gear, reltol 1e-4, trtol 1, 20 ps largest step), and
+       those of a slow_hot_lowres draw at -0.15 mV against -0.25 and -0.35 mV. The trim codes
+       agreed. The speed-up had been held to a tight run at typ and slow_cold only.
+     - residual_offset measured up to 0.3 mV off
+     - trtol 1 from the last counted comparison through the last staircase decision (218.5 to
+       309.3 ns), about 15% more CPU a run. The kickback and trim benches were shortened, each
+       against its own tight deck, to pay for it (doc/failures.rst, "System bench's step
+       control moved trip points", "Kickback bench longer than its figure needs" and "Trim
+       bench too long for a two-core CI").
+     - ``make system-reference``, the system bench against bench/system_tight.sp at the five
+       corners on samples 1 and 2: equal trim codes and every trip point within one 0.1 mV
+       step, recorded on 505a5d1. The same comparison on the draw of ``--seed 1`` fails the old
+       deck (0.3 mV at slow_hot_lowres) and passes the new one. tests/test_stimulus.py holds
+       the phase times and their trtol to the schedule.
+   * - R5.2
+     - With the delayed clock, the precharge is two PMOS in series for about 335 ps at 85 C. It
+       no longer clears the last decision, so the hot corners went to -0.2 to -0.5 mV of
+       hysteresis and slow_hot_lowres sample 6 to a residual of 1.55 mV (CI run of 81d9b06).
+     - a row once met, missed
+     - None now. The latch stays the drawn StrongARM without the stretch, and the own
+       hysteresis row stays pending at slow_cold with eight recorded attempts. A stretch that
+       keeps one precharge device a node is left for after the edge slicer and the drawn macro.
+     - the own hysteresis row at every corner and sample; residual_offset, trip_after_zero and
+       trip_after_one. The model's records with noise and hysteresis together are later work.
