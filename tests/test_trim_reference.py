@@ -1,6 +1,8 @@
 import pathlib
 import sys
 
+import pytest
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 
@@ -45,21 +47,17 @@ def test_differences_within_bounds_pass(tmp_path):
     assert failures(tmp_path) == []
 
 
-def test_trip_point_figure_beyond_bound_fails(tmp_path):
+@pytest.mark.parametrize("corner, sample, name, change", [
+    ("slow_cold", 2, "carry_step_mv", 0.06),
+    ("typ", 1, "offset_share", -0.006),
+])
+def test_figure_beyond_bound_fails(tmp_path, corner, sample, name, change):
     write_all(tmp_path, "trim_tight", TIGHT)
     write_all(tmp_path, "trim", TIGHT)
-    write_run(tmp_path, "trim", "slow_cold", 2, dict(TIGHT, carry_step_mv=TIGHT["carry_step_mv"] + 0.06))
+    write_run(tmp_path, "trim", corner, sample, dict(TIGHT, **{name: TIGHT[name] + change}))
     found = failures(tmp_path)
-    assert len(found) == 1 and "carry_step_mv" in found[0]
+    assert len(found) == 1 and name in found[0]
     assert trim_reference.main([str(tmp_path), "--corners", "typ,slow_cold"]) == 1
-
-
-def test_offset_share_beyond_bound_fails(tmp_path):
-    write_all(tmp_path, "trim_tight", TIGHT)
-    write_all(tmp_path, "trim", TIGHT)
-    write_run(tmp_path, "trim", "typ", 1, dict(TIGHT, offset_share=TIGHT["offset_share"] - 0.006))
-    found = failures(tmp_path)
-    assert len(found) == 1 and "offset_share" in found[0]
 
 
 def test_run_without_figures_fails(tmp_path):
