@@ -211,7 +211,9 @@ Three kinds of figure are given, each marked:
   --schematic -j 8`` on commit a539242 (the trim figures from the earlier trim bench).
 - **E**, core extracted: the preamplifier and latch extracted from their layouts (capacitance),
   the SR latch and the DAC from their netlists, from ``signoff run signoff/kunslicer.toml`` in the
-  CI run of commit 3c80db3 that the README names. No figure here is fully extracted.
+  CI run of commit 3c80db3. The CI run of 0a90cd2 on two cores, whose system bench follows its
+  tight deck and whose trim and kickback benches are shorter, gave the same figures for the
+  system, trim and kickback rows. No figure here is fully extracted.
 - **M**, model: the real-number model at the parameter sets of ``make model-params`` on
   commit 66e915f, which the model bench fitted to the same core-extracted runs (its bench in the
   CI run of 3c80db3 gave the same figures), and the records of ``make model-records``

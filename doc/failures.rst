@@ -968,7 +968,8 @@ Run one after the other instead (the old deck on 3c35dd6, then ``make system-ref
 505a5d1, both at ``-j 4``), the same decks took 877.1 s and 1039.0 s of user time, 18.5% more.
 The tight deck took 254 to 316 CPU-seconds a run, 2822.9 s for all ten. A CI run holds 30
 system runs, so the new deck adds about 390 CPU-seconds on this machine to a CI run that
-already missed its budget (signoff/pending, ci_cpu_budget). No CI run was made with it.
+already missed its budget. The shorter trim and kickback benches below pay for it: the CI run
+of 0a90cd2 on two cores took 55.4% of the user time of d22be4a's beside it (README, run time).
 
 Kickback bench longer than its figure needs
 -------------------------------------------
@@ -1146,5 +1147,7 @@ all corners        422.3   258.0   38.9%   410.3   469.6   245.8   443.5
 
 The tight deck took 5.6% less CPU in the second run than in the first, so the machine's load
 moves these figures by a few percent. Side by side the bench takes 38.9% less CPU over the five
-corners, and 40.1% less between the two target runs. No CI run has been made with it yet, so its
-share of the CI budget is not measured.
+corners, and 40.1% less between the two target runs. In the CI run of 0a90cd2 on two cores all
+60 trim runs gave their figures, with the same worst range (21.80 mV at slow_cold) and offset
+share sigma (0.139 at slow_hot_lowres) as the CI run of 3c80db3, and the whole run took 55.4%
+of the user time of d22be4a's beside it (README, run time).

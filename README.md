@@ -42,10 +42,11 @@ Three kinds of figure, each at the row's worst corner:
   from the system bench of that commit).
 - **Core extracted**: the preamplifier and the latch extracted from their layouts (capacitance),
   the SR latch and the DAC schematic, from `signoff run signoff/kunslicer.toml` in the CI run of
-  3c80db3, and for the system bench's rows and the start-up row in the CI run of fa5a48e on two
-  cores (below). The circuits of the two commits are the same; fa5a48e runs a shorter system
-  bench and adds the start-up bench. signoff labels these rows "on the schematic", since the SR
-  latch, the DAC and the kit's cells stay SPICE; no figure here is fully extracted.
+  3c80db3, and for the system, trim, kickback and start-up rows in the CI run of 0a90cd2 on two
+  cores (below). The circuits of the two commits are the same; 0a90cd2 runs the system bench
+  with the step control held to its tight deck, shorter trim and kickback benches, and the
+  start-up bench. signoff labels these rows "on the schematic", since the SR latch, the DAC and
+  the kit's cells stay SPICE; no figure here is fully extracted.
 - **Model**: the real-number model at the parameter sets that the model bench fitted to the
   core-extracted runs, in the CI run of 3c80db3, and the records of `make model-records`
   (doc/model_records.rst).
@@ -55,8 +56,8 @@ Rows with mismatch give the range of the samples, or the sigma where the row tak
 | Row | Limit | Schematic, worst | Core extracted, typ / worst | Model |
 |---|---|---|---|---|
 | function_typ, function: PRBS-7 errors after calibration, 6 samples | 0 | 0 | 0 / 0 | |
-| residual_offset, 6 samples | +-1.5 mV | -0.85 mV, slow_cold | -0.15 to 0.55 / 1.25 mV, slow_cold | 0.33 mV worst of one calibration a corner; -1.35 to 1.46 mV over 1000 seeds a corner with noise |
-| trip_after_zero, trip_after_one (own), 6 samples | +-1.5 mV | -0.85 mV, slow_cold | -0.15 to 0.55 / 1.25 mV, slow_cold | |
+| residual_offset, 6 samples | +-1.5 mV | -0.85 mV, slow_cold | -0.25 to 0.55 / 1.25 mV, slow_cold | 0.33 mV worst of one calibration a corner; -1.35 to 1.46 mV over 1000 seeds a corner with noise |
+| trip_after_zero, trip_after_one (own), 6 samples | +-1.5 mV | -0.85 mV, slow_cold | -0.25 to 0.55 / 1.25 mV, slow_cold | |
 | hysteresis (own), 6 samples | +-0.5 mV | 0.9 mV, slow_cold: **missed** | -0.1 to 0 / 1.6 mV, slow_cold: **missed**, pending | |
 | startup (own): DAC bias within 1% after ibias steps on | 400 ns | 313 ns, slow_hot_lowres | 261 / 329 ns, slow_hot_lowres | |
 | trim_range, 12 samples | at least 15 mV | 21.83 mV, slow_cold | 27.68 to 32.18 / 21.80 mV, slow_cold | 25.85 mV, slow_cold, no mismatch |
@@ -83,7 +84,7 @@ extraction rules) and 0.103 ns of hold slack at the fast corner, both with a 5% 
 routing violations.
 
 repeat_changes, the trim bench's check that a sample keeps its mismatch across its runs, was 0
-in all 60 trim runs of the CI run of 3c80db3. The drawn blocks' own configurations, with one row
+in all 60 trim runs of the CI runs of 3c80db3 and 0a90cd2. The drawn blocks' own configurations, with one row
 each at the five corners: delay with the latch extracted, at most 392.7 ps (slow_cold); cin with
 the preamplifier extracted, at most 35.22 fF (fast_cold). Both cells are DRC clean and LVS
 matched.
@@ -92,37 +93,36 @@ matched.
 
 CI must fit a machine of 2 cores. `.ci/run` ran on clean clones, each with a read-only copy of
 ../shared beside it, CI=true and an empty HOME, side by side on one 8-core machine on
-2026-12-25: commit fa5a48e pinned to two cores (`taskset -c 0,1 .ci/run`) and the reference
-commit d22be4a pinned to two others. Times are from /usr/bin/time -v.
+2026-12-26: commit 0a90cd2 pinned to two cores (`taskset -c 2,3 .ci/run`) and the reference
+commit d22be4a pinned to two others (`taskset -c 0,1`), both started together. Times are from
+/usr/bin/time -v.
 
 | Commit | Cores | Wall time | User time | Exit |
 |---|---|---|---|---|
-| d22be4a (reference) | 2 | 82 min 49 s | 9789 s (163.2 CPU-minutes) | 1 (only its lock check: the three limits files locked after it are not in it) |
-| fa5a48e | 2 | 52 min 6 s | 6114 s (101.9 CPU-minutes) | 0 |
+| d22be4a (reference) | 2 | 85 min 40 s | 10129 s (168.8 CPU-minutes) | 1 (only its lock check: the three limits files locked after it are not in it) |
+| 0a90cd2 | 2 | 47 min 56 s | 5610 s (93.5 CPU-minutes) | 0 |
 
-The run of fa5a48e ended SIGNOFF OPEN on kunslicer.toml (3089 s; only the pending hysteresis
+The run of 0a90cd2 ended SIGNOFF OPEN on kunslicer.toml (2840 s; only the pending hysteresis
 row fails; lock passed; three planted faults caught) and SIGNOFF PASS on kunslicer_latch.toml
-(188 s) and kunslicer_preamp.toml (55 s); make test passed 100 Python tests and 20 vote-window
-cases, and make rulecheck passed. The budget is 60% of the reference's user time, 5873 s, and
-this run took 62.5%: **missed** by 241 s. The commits after fa5a48e change documents, the reason texts of
-signoff/pending and two tests of bench/stimulus.py only; a whole run on 8 cores of the final
-commit was started and had not finished when this README was written. The two runs overlapped for the first 24 minutes of
-fa5a48e's run only, so the comparison is not strictly side by side. The trim bench (60 runs of
-about 40 CPU-seconds) is the next place to cut: a copy with a 20 ps largest step took 76.2
-against 94.2 CPU-seconds for two samples at typ, with every figure within 40 uV, but it was not
-taken into a CI run. A copy with that step and narrower windows moved the range at slow_hot by
-0.077 mV against a tight deck, so the trim bench was cut another way after these runs: 38.9% less CPU side by side at the five
-corners on two samples, with its step control unchanged and every figure in the same bisection
-cell as before (doc/failures.rst, "Trim bench too long for a two-core CI"). No CI run has been
-made with it yet. The system bench carries most of the
-saving: side by side, `signoff sim signoff/kunslicer.toml system --corner typ --samples 2 -j 2`
-took 163.5 CPU-seconds on commit 3be6b7f against 436.3 on d22be4a (62.5% less), and 160.3
-against 403.8 at slow_cold (60.3% less), with the same trim codes and the trip points within one
-staircase step (doc/failures.rst, "System bench too slow for CI"). Its steps outside the counted
-comparisons and the staircases were tightened after that measurement (trtol 10 in place of 28),
-and from the last counted comparison through the staircases it now takes trtol 1, which costs
-about 15% more a run (doc/failures.rst, "System bench's step control moved trip points").
-An earlier CI run of 3c80db3 on 8 cores took 28 min 7 s of wall time and 9290 s of user time.
+(152 s) and kunslicer_preamp.toml (48 s); make test passed 123 Python tests and 20 vote-window
+cases, and make rulecheck passed. The budget is 60% of the reference's user time, 6077 s,
+and this run took 55.4%: met, with 467 s to spare. The reference ran on alone for the last 37
+minutes of its run, after 0a90cd2 had ended. The commits after 0a90cd2 change documents,
+signoff/pending and one test of bench/trim_reference.py only.
+
+Three benches changed against the last two-core run (fa5a48e, 6114 s against 9789 s for
+d22be4a on another machine, 62.5%), each held to a tight deck at gear, reltol 1e-4 and trtol 1
+at every corner on samples 1 and 2, and recorded in doc/failures.rst:
+
+| Bench | Change | CPU a run, side by side |
+|---|---|---|
+| system (30 runs) | trtol 1 from the last counted comparison through the staircases, so that the trip points follow the tight deck ("System bench's step control moved trip points") | about 15% more |
+| trim (60 runs) | narrower windows on the tight deck's bisection cells, the clock edge at 20 ps and noopiter, with the step control unchanged ("Trim bench too long for a two-core CI") | 38.9% less |
+| kickback (5 runs) | three input levels of 4 ns in place of 10 ns ("Kickback bench longer than its figure needs") | 58% less |
+
+The system bench had earlier come down by about 60% a run against d22be4a (doc/failures.rst,
+"System bench too slow for CI"). An earlier CI run of 3c80db3 on 8 cores took 28 min 7 s of
+wall time and 9290 s of user time.
 
 ## Status
 
