@@ -108,7 +108,9 @@ row fails; lock passed; three planted faults caught) and SIGNOFF PASS on kunslic
 cases, and make rulecheck passed. The budget is 60% of the reference's user time, 6077 s,
 and this run took 55.4%: met, with 467 s to spare. The reference ran on alone for the last 37
 minutes of its run, after 0a90cd2 had ended. The commits after 0a90cd2 change documents,
-signoff/pending and one test of bench/trim_reference.py only.
+signoff/pending and one test of bench/trim_reference.py only. A whole run of a81e0a4 on a clean
+clone, on all 8 cores of the same machine, ended the same way with exit 0 in 17 min 43 s of
+wall time and 5942 s of user time.
 
 Three benches changed against the last two-core run (fa5a48e, 6114 s against 9789 s for
 d22be4a on another machine, 62.5%), each held to a tight deck at gear, reltol 1e-4 and trtol 1
