@@ -3,7 +3,8 @@ kunslicer datasheet
 
 kunslicer is an offset-calibrated data slicer for the decision point of an optical-link
 receiver, on IHP SG13G2 with the 1.2 V sg13_lv devices. It decides a 5 mV differential input
-within 450 ps at 1 GS/s, and a start-up calibration holds its input offset within 1.5 mV.
+within 450 ps at 1 GS/s, and a start-up calibration holds its input offset within 1.5 mV at
+the temperature at which it ran.
 
 A resistively loaded NMOS cascode pair amplifies the input by about 2.7. The cascode keeps the
 Miller-multiplied gate-drain capacitance and the latch's kickback off the limiting amplifier in
@@ -127,6 +128,11 @@ Calibration sequence
    moves to its run position, which places the trip point within about half a step of zero.
 5. Switch clk to 1 GHz. clk_cal may keep running; the logic ignores decision until the next
    reset.
+
+The code is found at the temperature of the calibration and does not track it afterwards. With
+the code held, a calibration at one end of the temperature range, measured at the other, fails
+the 1.5 mV limit. Run the calibration again (assert and release rst_n) after a change of
+temperature. The largest change that a code tolerates has not been measured.
 
 Start-up
 --------
@@ -423,6 +429,9 @@ instance's mismatch_mv.
 Known limits
 ------------
 
+- The residual offset holds within 1.5 mV near the temperature of the calibration. A
+  calibration at one end of the temperature range, measured at the other with the code held,
+  fails the limit.
 - The hysteresis between the trip point after a 0 and after a 1 reaches 1.6 mV at slow_cold
   (own row, missed and listed as pending).
 - The preamplifier's -3 dB bandwidth with its loads is 1.38 GHz on the schematic and 1.13 GHz

@@ -306,3 +306,9 @@ mismatch draw outside the project's samples.
        keeps one precharge device a node is left for after the edge slicer and the drawn macro.
      - the own hysteresis row at every corner and sample; residual_offset, trip_after_zero and
        trip_after_one. The model's records with noise and hysteresis together are later work.
+   * - R5.3
+     - Calibrated at one end of the temperature range and measured at the other with the code
+       held, trip points exceed 1.5 mV.
+     - residual offset claimed beyond its condition
+     - Datasheet and README narrowed; recalibrate after a temperature change.
+     - temperature_record, pending

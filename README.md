@@ -2,14 +2,14 @@
 
 kunslicer is an offset-calibrated data slicer for the decision point of an optical-link
 receiver, on IHP SG13G2 (sg13_lv devices, 1.2 V). It decides a 5 mV differential input within
-450 ps at 1 GS/s and holds its input offset to 1.5 mV after a start-up calibration. A cascode
-preamplifier gives the input gain and keeps the latch's kickback off the limiting amplifier in
-front of it; a StrongARM latch regenerates on the rising clock edge; an SR latch holds the
-decision for the receiver's first flip-flop, and loads each latch output with one inverter that
-is reset low in every precharge, so that the latch sees the same load whatever the SR latch
-holds; a 6-bit current-steering DAC at the preamplifier outputs cancels the offset. Its code is
-found at start-up by a successive-approximation search in SystemVerilog, running at 250 MHz
-while the driver is squelched.
+450 ps at 1 GS/s and holds its input offset to 1.5 mV at the temperature of its start-up
+calibration. A cascode preamplifier gives the input gain and keeps the latch's kickback off the
+limiting amplifier in front of it; a StrongARM latch regenerates on the rising clock edge; an
+SR latch holds the decision for the receiver's first flip-flop, and loads each latch output
+with one inverter that is reset low in every precharge, so that the latch sees the same load
+whatever the SR latch holds; a 6-bit current-steering DAC at the preamplifier outputs cancels
+the offset. Its code is found at start-up by a successive-approximation search in
+SystemVerilog, running at 250 MHz while the driver is squelched.
 
 ```
             ibias           clk                       clk_cal (250 MHz)
@@ -148,8 +148,10 @@ Open, and listed in signoff/pending:
 - parts not built yet: the SR latch, the DAC and the top drawn with their configurations (the
   locked limits kunslicer_sr, kunslicer_trimdac and kunslicer_macro are copied and wait for
   them), the calibration under noise (sequential votes and the logic's directed vote test), the
-  model's hysteresis window and its row, the temperature record, and the second slicer for
-  edge sampling.
+  model's hysteresis window and its row, the temperature record (a calibration at one end of
+  the temperature range, measured at the other, fails the residual offset limit; no
+  recalibration rule is given yet beyond calibrating again after a change of temperature), and
+  the second slicer for edge sampling.
 
 The search needs a settled DAC bias: the datasheet asks for ibias to be on at least 400 ns
 before rst_n is released, the own row startup holds the settling time to that, and
