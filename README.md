@@ -149,9 +149,9 @@ Open, and listed in signoff/pending:
   locked limits kunslicer_sr, kunslicer_trimdac and kunslicer_macro are copied and wait for
   them), the calibration under noise (sequential votes and the logic's directed vote test), the
   model's hysteresis window and its row, the temperature record (a calibration at one end of
-  the temperature range, measured at the other, fails the residual offset limit; no
-  recalibration rule is given yet beyond calibrating again after a change of temperature), and
-  the second slicer for edge sampling.
+  the temperature range, measured at the other with the code held, fails the residual offset
+  limit; the largest change of temperature that a code tolerates is not measured), and the
+  second slicer for edge sampling.
 
 The search needs a settled DAC bias: the datasheet asks for ibias to be on at least 400 ns
 before rst_n is released, the own row startup holds the settling time to that, and
