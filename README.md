@@ -110,7 +110,12 @@ and this run took 55.4%: met, with 467 s to spare. The reference ran on alone fo
 minutes of its run, after 0a90cd2 had ended. The commits after 0a90cd2 change documents,
 signoff/pending and one test of bench/trim_reference.py only. A whole run of a81e0a4 on a clean
 clone, on all 8 cores of the same machine, ended the same way with exit 0 in 17 min 43 s of
-wall time and 5942 s of user time.
+wall time and 5942 s of user time. A whole run of 0768aed, which changes documents and
+signoff/pending only, on a clean clone with an empty HOME and all 8 cores of a machine of a
+later session (not side by side with the runs above), ended the same way (SIGNOFF OPEN on
+kunslicer.toml with only the hysteresis row failing, SIGNOFF PASS on the two drawn blocks, the
+same core-extracted worst figures as the table) with exit 0 in 17 min 12 s of wall time and
+5777 s of user time.
 
 Three benches changed against the last two-core run (fa5a48e, 6114 s against 9789 s for
 d22be4a on another machine, 62.5%), each held to a tight deck at gear, reltol 1e-4 and trtol 1
